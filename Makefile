@@ -1,0 +1,35 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
+
+.PHONY: all netlists demo test check clean
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+xschem/kt_trimdac.sch: design/gen_trimdac.py
+	python3 $< $@
+
+# xschem exits 0 without a netlist when HOME has no .xschem, so make it and test the output
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no netlist for $*" >&2; rm -f $@; exit 1; }
+
+include mk/cosim.mk
+
+demo: all
+	signoff sim signoff/kurtrim.toml system --corner tt
+	@mkdir -p build/demo
+	python3 -m measure.plot_system build/signoff/kurtrim.sim.system/spec/system/tt/system.raw build/demo/system_tt.png
+	@echo "wrote build/demo/system_tt.png"
+
+test: all
+	python3 -m pytest -q tests
+
+check: test
+	signoff run signoff/kurtrim.toml
+
+clean:
+	rm -rf build

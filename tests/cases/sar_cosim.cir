@@ -1,0 +1,67 @@
+kurtrim_sar trim search in d_cosim against an ideal comparator
+
+* Offset at the comparator input and trim step, both in mV
+.param offset_mv = 0.3
+.param step_mv = 1
+.param vdd = 1.8
+
+* Clock and enable
+vclk clk_a 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
+ven en_a 0 PWL(0 0 20u 0 20.01u {vdd})
+
+* Ideal trim loop
+* Every set bit of t raises the trimmed offset. The slicer sees it half a step
+* lower, so the search ends with the trimmed offset within half a step of zero.
+bcode code 0 V = (32*v(t5_a) + 16*v(t4_a) + 8*v(t3_a) + 4*v(t2_a) + 2*v(t1_a) + v(t0_a)) / {vdd}
+btrim trimmed 0 V = 1m * ({offset_mv} + {step_mv} * (v(code) - 32))
+bres res 0 V = v(trimmed) - 0.5m * {step_mv}
+
+* Bridges
+* Digital and analog nodes need different names. With a shared name the
+* bridge outputs came out at half the supply.
+ain_bridge [clk_a en_a] [clk en] logic_in
+acmp [res] [cmp] slicer
+.model logic_in adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
+.model slicer adc_bridge(in_low = 0 in_high = 0)
+
+aout_bridge [t5 t4 t3 t2 t1 t0 cal done]
++ [t5_a t4_a t3_a t2_a t1_a t0_a cal_a done_a] logic_out
+.model logic_out dac_bridge(out_low = 0 out_high = {vdd})
+
+* Search logic
+* Vector bits are listed MSB first, and the library path is taken relative to
+* the working directory, which must be the project root.
+asar [cmp en clk] [done cal t5 t4 t3 t2 t1 t0] search
+.model search d_cosim(simulation = "build/cosim/kurtrim_sar_cosim.so")
+
+.control
+set num_threads = 1
+set rndseed = 1
+tran 100n 700u
+
+* The reset window starts at the first clock edge. Before it the two-state
+* model has seen no falling edge on en and still reads code 0.
+meas tran ten_rise WHEN v(en_a) = 0.9 RISE = 1
+meas tran tcal_rise WHEN v(cal_a) = 0.9 RISE = 1
+meas tran tcal_fall WHEN v(cal_a) = 0.9 FALL = 1
+meas tran tdone_rise WHEN v(done_a) = 0.9 RISE = 1
+meas tran code_reset_min MIN v(code) FROM = 6u TO = 20u
+meas tran code_reset_max MAX v(code) FROM = 6u TO = 20u
+meas tran code_hold_min MIN v(code) FROM = 600u TO = 700u
+meas tran code_hold_max MAX v(code) FROM = 600u TO = 700u
+meas tran code_final FIND v(code) AT = 700u
+meas tran trimmed_final FIND v(trimmed) AT = 700u
+
+echo "ten_rise = $&ten_rise"
+echo "tcal_rise = $&tcal_rise"
+echo "tcal_fall = $&tcal_fall"
+echo "tdone_rise = $&tdone_rise"
+echo "code_reset_min = $&code_reset_min"
+echo "code_reset_max = $&code_reset_max"
+echo "code_hold_min = $&code_hold_min"
+echo "code_hold_max = $&code_hold_max"
+echo "code_final = $&code_final"
+echo "trimmed_final = $&trimmed_final"
+.endc
+
+.end

@@ -1,0 +1,112 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {kt_bias: bench current mirrored to the PMOS gates} -40 -420 0 0 0.4 0.4 {}
+T {en low parks every mirror gate at its rail} -40 -380 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=ibias}
+C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=en}
+C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=vbp}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vbdac}
+T {reference diode, 4 units of 2.5 uA} 0 -120 0 0 0.2 0.2 {}
+T {L = 4 keeps the 1:1 and 4:1 ratios to about 1%} 0 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=ibias}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN1 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l5 lab=ibias}
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l6 lab=ibias}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN2 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l9 lab=ibias}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l10 lab=ibias}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN3 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l13 lab=ibias}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l14 lab=ibias}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
+T {vbp branch, 10 uA} 400 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN4 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l17 lab=ibias}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l18 lab=vbp}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MN5 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l21 lab=ibias}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l22 lab=vbp}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN6 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l25 lab=ibias}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l26 lab=vbp}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN7 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l29 lab=ibias}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l30 lab=vbp}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l32 lab=vss}
+T {same W/L and current as one tail unit} 400 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MP0 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l33 lab=vbp}
+C {devices/lab_pin.sym} 520 -230 0 0 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 520 -170 0 0 {name=l35 lab=vbp}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l36 lab=vdd}
+T {vbdac branch, 2.5 uA into 16 DAC units in parallel} 800 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN8 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l37 lab=ibias}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l38 lab=vbdac}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l40 lab=vss}
+T {16 fingers of the DAC unit, 2 / 16} 800 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP1 L=16 W=32 nf=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l41 lab=vbdac}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l43 lab=vbdac}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l44 lab=vdd}
+T {enable: en_b drives the parking switches} 0 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP2 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l45 lab=en}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l47 lab=en_b}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN9 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l49 lab=en}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l50 lab=en_b}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
+T {takes the bench current while off} 200 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MN10 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l53 lab=en_b}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l54 lab=ibias}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP3 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l57 lab=en}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l58 lab=vdd}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l59 lab=vbp}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l60 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MP4 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l61 lab=en}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l63 lab=vbdac}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l64 lab=vdd}
+T {estimated wire loads, removed once drawn} 800 250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 350 0 0 {name=Cwire_vbp value=40f}
+C {devices/lab_pin.sym} 800 320 0 0 {name=l65 lab=vbp}
+C {devices/lab_pin.sym} 800 380 0 0 {name=l66 lab=vss}
+C {devices/capa.sym} 900 350 0 0 {name=Cwire_vbdac value=60f}
+C {devices/lab_pin.sym} 900 320 0 0 {name=l67 lab=vbdac}
+C {devices/lab_pin.sym} 900 380 0 0 {name=l68 lab=vss}
+C {devices/capa.sym} 1000 350 0 0 {name=Cwire_ibias value=20f}
+C {devices/lab_pin.sym} 1000 320 0 0 {name=l69 lab=ibias}
+C {devices/lab_pin.sym} 1000 380 0 0 {name=l70 lab=vss}

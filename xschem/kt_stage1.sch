@@ -1,0 +1,78 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {kt_stage1: PMOS pair with res_high_po loads to vss} -40 -420 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=inp}
+C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=inn}
+C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=vbp}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=a}
+C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=b}
+T {tail, 4 units of 10 uA} 0 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MT0 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 lab=vbp}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MT1 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=l5 lab=vbp}
+C {devices/lab_pin.sym} 120 -230 0 0 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 120 -170 0 0 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 120 -200 0 0 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MT2 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l9 lab=vbp}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MT3 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l13 lab=vbp}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l15 lab=tail}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l16 lab=vdd}
+T {lvt pair: pfet_01v8 needs about 1.1 V of Vsg and leaves no tail headroom at 1.62 V} 0 -100 0 0 0.2 0.2 {}
+T {W/L 800 for gm/Id near 19, W*L 200 um2 for the Vth match, well tied to the tail} 0 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINN L=0.5 W=400 nf=40 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l17 lab=inn}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l18 lab=tail}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=a}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l20 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MINP L=0.5 W=400 nf=40 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l21 lab=inp}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l22 lab=tail}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l23 lab=b}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l24 lab=tail}
+T {RL about 20 kOhm in two segments a side, for interdigitation} 0 100 0 0 0.2 0.2 {}
+T {sets a and b near 0.5 V with the DAC current} 0 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RA0 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 170 0 0 {name=l25 lab=a}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l26 lab=a_mid}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=RA1 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 170 0 0 {name=l28 lab=a_mid}
+C {devices/lab_pin.sym} 100 230 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l30 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB0 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l31 lab=b}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=b_mid}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=RB1 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 170 0 0 {name=l34 lab=b_mid}
+C {devices/lab_pin.sym} 300 230 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l36 lab=vss}
+T {estimated wire loads, removed once drawn} 500 100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 200 0 0 {name=Cwire_a value=30f}
+C {devices/lab_pin.sym} 500 170 0 0 {name=l37 lab=a}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l38 lab=vss}
+C {devices/capa.sym} 600 200 0 0 {name=Cwire_b value=30f}
+C {devices/lab_pin.sym} 600 170 0 0 {name=l39 lab=b}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l40 lab=vss}
+C {devices/capa.sym} 700 200 0 0 {name=Cwire_tail value=20f}
+C {devices/lab_pin.sym} 700 170 0 0 {name=l41 lab=tail}
+C {devices/lab_pin.sym} 700 230 0 0 {name=l42 lab=vss}
+C {devices/capa.sym} 800 200 0 0 {name=Cwire_inn value=20f}
+C {devices/lab_pin.sym} 800 170 0 0 {name=l43 lab=inn}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l44 lab=vss}

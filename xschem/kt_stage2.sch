@@ -1,0 +1,81 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {kt_stage2: PMOS pair on a and b, NMOS mirror load, Miller compensation to b} -40 -420 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=a}
+C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=b}
+C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=vbp}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=out}
+T {tail, 5 units of 10 uA} 0 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MT0 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 lab=vbp}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MT1 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=l5 lab=vbp}
+C {devices/lab_pin.sym} 120 -230 0 0 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 120 -170 0 0 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 120 -200 0 0 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MT2 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l9 lab=vbp}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MT3 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l13 lab=vbp}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l15 lab=tail}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MT4 L=2 W=16 nf=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 lab=vbp}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l19 lab=tail}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l20 lab=vdd}
+T {lvt pair: its source sits at a + Vsg, which must leave the tail 0.2 V at 1.62 V} 0 -100 0 0 0.2 0.2 {}
+T {L = 4 for output resistance, since A0 sets the slicer error} 0 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MA L=4 W=200 nf=20 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l21 lab=a}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l22 lab=tail}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l23 lab=mirror}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l24 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MB L=4 W=200 nf=20 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l25 lab=b}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l26 lab=tail}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l27 lab=out}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l28 lab=tail}
+T {mirror diode on the a side, L = 8 for output resistance} 0 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNA L=8 W=32 nf=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l29 lab=mirror}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l30 lab=mirror}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNB L=8 W=32 nf=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=mirror}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l34 lab=out}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l36 lab=vss}
+T {Cc 8 pF: GBW = gm1 / (2 pi Cc) near 8 MHz} 400 100 0 0 0.2 0.2 {}
+T {Rz near 1/gm2 moves the right-half-plane zero out} 400 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC W=63 L=63 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 170 0 0 {name=l37 lab=out}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l38 lab=zero}
+C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=RZ W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 170 0 0 {name=l39 lab=zero}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l40 lab=b}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l41 lab=vss}
+T {estimated wire loads, removed once drawn} 700 100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 200 0 0 {name=Cwire_out value=40f}
+C {devices/lab_pin.sym} 700 170 0 0 {name=l42 lab=out}
+C {devices/lab_pin.sym} 700 230 0 0 {name=l43 lab=vss}
+C {devices/capa.sym} 800 200 0 0 {name=Cwire_mirror value=15f}
+C {devices/lab_pin.sym} 800 170 0 0 {name=l44 lab=mirror}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l45 lab=vss}
+C {devices/capa.sym} 900 200 0 0 {name=Cwire_tail value=20f}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l46 lab=tail}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l47 lab=vss}
