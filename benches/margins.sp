@@ -34,7 +34,7 @@ meas dc trip when v(xswitches.sliced) = $half
 echo "slicer_trip_v = $&trip"
 set trip_point = $&trip
 
-dc vinn 0.47 0.53 20u
+dc vinn 0.495 0.505 10u
 let gain = -deriv(v(out))
 meas dc gain_at_trip find gain when v(out) = $trip_point
 let a0_db = 20 * log10(gain_at_trip)
