@@ -6,6 +6,11 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 .PHONY: all netlists demo test check clean
 all: netlists cosim
 
+build/python.stamp: requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install -q -r requirements.txt
+	touch $@
+
 netlists: $(NETLISTS)
 
 xschem/kt_trimdac.sch: design/gen_trimdac.py
@@ -19,13 +24,13 @@ build/netlist/%.spice: xschem/%.sch
 
 include mk/cosim.mk
 
-demo: all
+demo: all build/python.stamp
 	signoff sim signoff/kurtrim.toml system --corner tt
 	@mkdir -p build/demo
 	python3 -m measure.plot_system build/signoff/kurtrim.sim.system/spec/system/tt/system.raw build/demo/system_tt.png
 	@echo "wrote build/demo/system_tt.png"
 
-test: all
+test: all build/python.stamp
 	python3 -m pytest -q tests
 
 check: test

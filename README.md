@@ -1,0 +1,105 @@
+# kurtrim
+
+kurtrim is the photodiode front end of the PPG channel of a wearable chip, on SKY130 at 1.8 V. A two-stage Miller op-amp holds the photodiode at a 0.5 V reference, and the photocurrent flows through a 200 kOhm res_high_po resistor in parallel with a 3 pF MIM capacitor, so `out` moves by 200 mV per microampere. When `en` rises, the amplifier trims its own offset before the LED driver starts. Switches open the loop and short the inputs, the op-amp becomes its own comparator, a CMOS inverter slices its output, and a successive-approximation search sets a 6-bit current DAC that steers current into one first-stage load resistor or the other. Then the loop closes and `done` rises.
+
+```
+                       kt_feedback: Rf 200k || Cf 3p
+                  fb +--------/\/\/\----||---------+
+                     |                             |
+                   S_fb (amplify)                  |
+                     |                             |
+ pd --S_pd--+------ inn -->|- kt_stage1 -a,b->| kt_stage2 |-+--> out (10 pF)
+            |              |  lvt PMOS pair |  lvt PMOS pair  |
+         S_short   vref -->|+ RL a, RL b    |  NMOS mirror    +--S_slice--> slicer --> cmp
+ pd --S_park-- vref             ^              Miller Cc, Rz to b
+                                |
+                  kt_trimdac: 63 units steered into a or b, half-step unit into b during calibration
+ ibias --> kt_bias --> vbp (tails), vbdac (DAC units); en low parks every mirror gate at its rail
+ clk, en, cmp --> kurtrim_sar --> t[5:0], cal, done
+```
+
+## Operation
+
+| Mode | en | cal | Signal switches (S_pd, S_fb) | Calibration switches (S_park, S_short, S_slice) | Behaviour |
+|---|---|---|---|---|---|
+| off | 0 | 0 | on | off | mirrors off, logic in reset, code 100000 |
+| calibrate | 1 | 1 | off | on | open loop with shorted inputs, the search runs |
+| amplify | 1 | 0 | on | off | transimpedance amplifier |
+
+After `en` rises the logic waits 16 clocks of the 100 kHz bench clock, then gives each bit 6 clocks, MSB first. A bit is kept while `cmp` stays low, that is while `out` is still below the slicer's trip point. A 1 on a bit steers its current into RL a (the drain of the inn device), which raises `out`. The code is offset binary: 100000 is the untrimmed code, and the trim reported below is the code minus 32. Because the search rounds down, the half-step unit is steered into side b during calibration, so the search ends within half a step of zero. `cal` falls 535 us after `en`, and `done` follows two clocks later.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | in | 10 uA bench current into the NMOS reference diode |
+| vref | in | 0.5 V bench reference |
+| pd | in | photodiode |
+| out | out | transimpedance output, 10 pF load |
+| en | in | enable, and active-low reset of the logic |
+| t0 to t5 | in | trim code from kurtrim_sar |
+| cal | in | calibration mode from kurtrim_sar |
+| cmp | out | slicer output to kurtrim_sar, high when `out` is above the trip point |
+
+## Results
+
+Every figure below comes from the schematic (the xschem leaf cells with their estimated wire loads, and the SPICE levels above them) in the run `signoff run signoff/kurtrim.toml` of `make check`, whose table is written to `build/signoff/kurtrim/spec/table.md`. No layout has been drawn yet, so no figure comes from an extracted layout, and the model rows are not built. Rows with samples give the worst of the fixed-seed mismatch runs.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Transimpedance at 1 kHz | 150 to 250 kOhm | 199.8 | 221.0 | 176.9 |
+| -3 dB bandwidth | at least 150 kHz | 321 | 251 | 392 |
+| Input noise, 100 Hz to 100 kHz | at most 250 pA rms | 99.6 | 87.2 | 120.8 |
+| Input noise at typical (stretch) | at most 130 pA rms | 99.6 | | |
+| Phase margin | at least 50 deg | 81.0 | 97.3 | 62.7 |
+| Trim range up, 30 seeds | at least 20 mV | 26.1 | 24.0 | 28.7 |
+| Trim range down, 30 seeds | at least 20 mV | 26.9 | 24.8 | 29.4 |
+| Calibration time, 3 seeds | at most 1000 us | 555 | 555 | 555 |
+| Output offset after trim, 3 seeds | at most 1 mV | 0.27 | 0.25 | 0.30 |
+| Pulse transimpedance after calibration | 150 to 250 kOhm | 200.3 | 221.5 | 176.4 |
+| Supply current after calibration | at most 250 uA | 111.2 | | |
+| Offset at -20 and 85 C after a trim at 27 C, 30 seeds (stretch) | at most 1.5 mV | 0.56 | | |
+
+The design margins are printed by the same run but gate nothing:
+
+| Margin | Target | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| A0 with `out` at the trip point | at least 56 dB | 57.4 | 59.8 | 49.3 |
+| Slicer trip point | 0.4 to 0.6 V | 0.509 | 0.517 | 0.492 |
+| Stage-1 tail Vsd | at least 0.2 V | 0.96 | 0.60 | 1.34 |
+| Stage-2 tail Vsd | at least 0.2 V | 0.69 | 0.32 | 1.08 |
+| Untrimmed offset, sigma of 30 seeds | at most 1.4 mV | 0.88 | | |
+
+The demo run (`make demo`, schematic at typical) calibrates and then amplifies a 1 uA pulse:
+
+![whole circuit at typical](doc/img/system_tt.png)
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Using it
+
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with `vlnggen`, xschem, Verilator, Icarus Verilog, Python 3 with pip, and the SKY130 kit under `$PDK_ROOT`. `signoff` judges what the project builds. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+
+Two commands do all the set-up and the work:
+
+```
+make demo     # builds the netlists and the logic library, runs the whole circuit at typical, writes build/demo/system_tt.png
+make check    # the same build, then the Python tests, then signoff run signoff/kurtrim.toml
+```
+
+Both install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: kt_bias, kt_stage1, kt_stage2, kt_trimdac (typed out by `design/gen_trimdac.py`), kt_feedback, kt_switches |
+| `spice/` | kt_core and kurtrim, the SPICE levels above the leaves |
+| `rtl/` | kurtrim_sar, the trim search |
+| `benches/` | ngspice decks, and the d_cosim wrapper of the logic in `benches/cosim/` |
+| `measure/` | post scripts that turn raw files into figures |
+| `design/` | offset budget and the DAC schematic generator |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, plots |
