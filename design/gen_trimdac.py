@@ -3,8 +3,9 @@
 import sys
 from pathlib import Path
 
-UNIT_W = 2
-UNIT_L = 16
+UNIT_W = 2.5
+UNIT_L = 20
+UNIT_SEGMENTS = 3
 SWITCH_W = 1
 BITS = 6
 
@@ -32,6 +33,14 @@ def mos(symbol, x, y, name, length, width, gate, source, drain, body):
     label(x + 20, y, body)
 
 
+def unit_stack(x, name, drain):
+    top = "vdd"
+    for segment in range(UNIT_SEGMENTS):
+        bottom = drain if segment == UNIT_SEGMENTS - 1 else f"{name.lower()}_{segment}"
+        mos("pfet_01v8", x, -300 + 100 * segment, f"{name}_{segment}", UNIT_L, UNIT_W, "vbdac", top, bottom, "vdd")
+        top = bottom
+
+
 def inverter(x, y, name, signal, inverted):
     mos("pfet_01v8", x, y, f"MP{name}", 0.15, 1, signal, "vdd", inverted, "vdd")
     mos("nfet_01v8", x, y + 100, f"MN{name}", 0.15, 0.5, signal, "vss", inverted, "vss")
@@ -44,34 +53,36 @@ def main():
     for index, port in enumerate(["vdd", "vss", "vbdac"] + [f"t{bit}" for bit in range(BITS)] + ["cal", "a", "b"]):
         lines.append(f"C {{devices/iopin.sym}} -300 {-500 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
-    text(0, -420, f"units {UNIT_W} / {UNIT_L}: long and moderately inverted for current match, Iu about 0.16 uA")
-    text(0, -400, "repeated instances, never m=, so every unit draws its own mismatch")
+    text(0, -420, f"units of {UNIT_SEGMENTS} x {UNIT_W} / {UNIT_L} in series, from the offset budget: "
+                  "sigma(DNL) near 0.02 step at midscale, Iu about 0.16 uA")
+    text(0, -400, "the kit bins pfet_01v8 only up to L = 20, so a long unit is a stack; "
+                  "repeated instances, never m=, so every unit draws its own mismatch")
     column = 0
     for bit in range(BITS):
         for unit in range(2 ** bit):
-            mos("pfet_01v8", 100 * column, -300, f"MU{bit}_{unit}", UNIT_L, UNIT_W, "vbdac", "vdd", f"unit{bit}", "vdd")
+            unit_stack(100 * column, f"MU{bit}_{unit}", f"unit{bit}")
             column += 1
-    mos("pfet_01v8", 100 * column, -300, "MUH", UNIT_L, UNIT_W, "vbdac", "vdd", "unit_half", "vdd")
+    unit_stack(100 * column, "MUH", "unit_half")
 
-    text(0, -120, "NMOS steering: a and b sit near 0.5 V, too low for a PMOS switch to turn on")
+    text(0, 20, "NMOS steering: a and b sit near 0.5 V, too low for a PMOS switch to turn on")
     for bit in range(BITS):
         x = 300 * bit
-        mos("nfet_01v8", x, 0, f"MSA{bit}", 0.15, SWITCH_W, f"t{bit}", "a", f"unit{bit}", "vss")
-        mos("nfet_01v8", x + 100, 0, f"MSB{bit}", 0.15, SWITCH_W, f"t{bit}_b", "b", f"unit{bit}", "vss")
-        inverter(x, 200, f"I{bit}", f"t{bit}", f"t{bit}_b")
+        mos("nfet_01v8", x, 100, f"MSA{bit}", 0.15, SWITCH_W, f"t{bit}", "a", f"unit{bit}", "vss")
+        mos("nfet_01v8", x + 100, 100, f"MSB{bit}", 0.15, SWITCH_W, f"t{bit}_b", "b", f"unit{bit}", "vss")
+        inverter(x, 300, f"I{bit}", f"t{bit}", f"t{bit}_b")
 
     x = 300 * BITS
-    text(x, -80, "half-step unit: into b while cal is high, dumped to vss otherwise")
-    mos("nfet_01v8", x, 0, "MSHB", 0.15, SWITCH_W, "cal", "b", "unit_half", "vss")
-    mos("nfet_01v8", x + 100, 0, "MSHD", 0.15, SWITCH_W, "cal_b", "vss", "unit_half", "vss")
-    inverter(x, 200, "CAL", "cal", "cal_b")
+    text(x, 40, "half-step unit: into b while cal is high, dumped to vss otherwise")
+    mos("nfet_01v8", x, 100, "MSHB", 0.15, SWITCH_W, "cal", "b", "unit_half", "vss")
+    mos("nfet_01v8", x + 100, 100, "MSHD", 0.15, SWITCH_W, "cal_b", "vss", "unit_half", "vss")
+    inverter(x, 300, "CAL", "cal", "cal_b")
 
-    text(0, 420, "estimated wire loads, removed once drawn")
+    text(0, 520, "estimated wire loads, removed once drawn")
     for index, net in enumerate(["a", "b", "vbdac"]):
         x = 200 * index
-        lines.append(f"C {{devices/capa.sym}} {x} 500 0 0 {{name=Cwire_{net} value=60f}}")
-        label(x, 470, net)
-        label(x, 530, "vss")
+        lines.append(f"C {{devices/capa.sym}} {x} 600 0 0 {{name=Cwire_{net} value=60f}}")
+        label(x, 570, net)
+        label(x, 630, "vss")
 
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "xschem/kt_trimdac.sch")
     target.write_text("\n".join(lines) + "\n")

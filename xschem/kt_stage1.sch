@@ -34,35 +34,26 @@ C {devices/lab_pin.sym} 320 -230 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l16 lab=vdd}
 T {lvt pair: pfet_01v8 needs about 1.1 V of Vsg and leaves no tail headroom at 1.62 V} 0 -100 0 0 0.2 0.2 {}
-T {W/L 800 for gm/Id near 19, W*L 200 um2 for the Vth match, well tied to the tail} 0 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINN L=0.5 W=400 nf=40 model=pfet_01v8_lvt spiceprefix=X}
+T {360 / 0.5 from the offset budget: W*L 180 um2 for the Vth match, gm/Id near 18, well tied to the tail} 0 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINN L=0.5 W=360 nf=36 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l17 lab=inn}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=a}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l20 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MINP L=0.5 W=400 nf=40 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MINP L=0.5 W=360 nf=36 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l23 lab=b}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l24 lab=tail}
-T {RL about 20 kOhm in two segments a side, for interdigitation} 0 100 0 0 0.2 0.2 {}
-T {sets a and b near 0.5 V with the DAC current} 0 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RA0 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
+T {RL 20 kOhm, 1.5 / 91 from the offset budget: sets a and b near 0.5 V with the DAC current} 0 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RA W=1.5 L=91 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l25 lab=a}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l26 lab=a_mid}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=RA1 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 170 0 0 {name=l28 lab=a_mid}
-C {devices/lab_pin.sym} 100 230 0 0 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB0 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB W=1.5 L=91 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l31 lab=b}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=b_mid}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=RB1 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l34 lab=b_mid}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l36 lab=vss}
 T {estimated wire loads, removed once drawn} 500 100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 500 200 0 0 {name=Cwire_a value=30f}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l37 lab=a}

@@ -49,13 +49,13 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l25 lab=b}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l26 lab=tail}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l27 lab=out}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l28 lab=tail}
-T {mirror diode on the a side, L = 8 for output resistance} 0 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNA L=8 W=32 nf=4 model=nfet_01v8 spiceprefix=X}
+T {mirror diode on the a side, 48 / 8: wide enough to keep the a-side device saturated at fast_hot} 0 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNA L=8 W=48 nf=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l29 lab=mirror}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l30 lab=mirror}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNB L=8 W=32 nf=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNB L=8 W=48 nf=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=mirror}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l34 lab=out}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l35 lab=vss}

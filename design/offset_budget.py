@@ -1,0 +1,1235 @@
+#!/usr/bin/env python3
+"""Offset budget of the kurtrim input stage, from the kit's own mismatch models and operating points."""
+
+# Offset of the resistor-loaded pair, from "Differential pair: offset, common-mode
+# gain and input range" (lecture notes, section on random offset):
+#   Vos = dVth + (Vov/2) (dR/R + d(W/L)/(W/L))
+# with Id/gm in place of Vov/2 in weak inversion. The DAC current also flows in
+# RL, so the resistor term is taken with the whole load current, (I_RL/gm1) dR/R.
+# Area terms and the mirror-load term of stage 2, from "Single-stage op-amp:
+# offset and noise" (lecture notes, lecture 31, section on offset):
+#   sigma^2 = A_vt^2/(W L) per pair, plus (gm3/gm1)^2 sigma_vt34^2 for the mirror
+# Stage 2 is referred to the input through the stage-1 gain gm1 RL.
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import rawfile  # noqa: E402
+
+LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+
+CORNERS = (
+    Corner("tt", "tt", 1.8, 27, "nom", "nom"),
+    Corner("slow_cold", "ss", 1.62, -20, "high", "high"),
+    Corner("fast_hot", "ff", 1.98, 85, "low", "low"),
+)
+SLOW = "slow_cold"
+FAST = "fast_hot"
+
+# budget targets, sigma in V, input-referred
+TARGETS = {
+    "pair_vth": 1.2e-3,
+    "load_resistors": 0.3e-3,
+    "pair_beta": 0.3e-3,
+    "stage2": 0.4e-3,
+}
+TOTAL_TARGET = 1.4e-3
+TERM_LABELS = {
+    "pair_vth": "pair dVth",
+    "load_resistors": "RL mismatch",
+    "pair_beta": "pair d(W/L)",
+    "stage2": "stage 2 / (gm1 RL)",
+}
+
+# trim targets
+STEP_MIN_SLOW = 0.69e-3
+RANGE_MIN_SLOW = 21.5e-3
+STEP_MAX_FAST = 0.98e-3
+TRIM_STEPS = 31
+DNL_SIGMA_MAX = 0.03
+MIRROR_SIGMA_MAX = 0.01
+
+# least Vsd left to the tails and to the sink under vbdac at slow_cold
+HEADROOM_MIN = 0.2
+
+# residual after trim at fast_hot, summed at worst case against the offset_after_trim limit
+SLICER_RESIDUAL = 0.16e-3
+SWITCH_RESIDUAL = 0.10e-3
+DNL_SIGMAS = 3
+RESIDUAL_LIMIT = 1.0e-3
+
+# stage 1
+TAIL1 = 40e-6
+INPUT_LEVEL = 0.5
+# 20 kOhm rather than 17 kOhm lifts the stage-1 common mode to about 0.5 V, so the
+# stage-2 pair keeps its gain with out at the trip point at fast_hot.
+RL_TARGET = 20e3
+PAIR_LENGTH = 0.5
+PAIR_FINGER_WIDTH = 10.0
+PAIR_FINGERS = {
+    "pfet_01v8": range(6, 21, 2),
+    "pfet_01v8_lvt": range(20, 51, 2),
+}
+FLAVOURS = tuple(PAIR_FINGERS)
+
+# load resistor probes
+RL_WIDTHS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
+RL_PROBE_LENGTHS = (20.0, 60.0)
+RL_PROBE_CURRENT = 10e-6
+# probe loads near RL_TARGET, since they set the stage-2 gate level
+RL_REFERENCE = (1.5, 90.0)
+
+# stage 2: lvt pair for headroom, since its gates sit at the load level near 0.45 V
+TAIL2 = 50e-6
+STAGE2_FLAVOUR = "pfet_01v8_lvt"
+STAGE2_PAIR_LENGTH = 4.0
+# The stage-2 sizes are set by the open-loop gain with out at the trip point
+# (margins bench), not by matching. The budget only checks them.
+STAGE2_PAIR_WIDTHS = (200.0,)
+STAGE2_MIRROR_LENGTH = 8.0
+STAGE2_MIRROR_WIDTHS = (32.0, 48.0, 64.0, 96.0)
+
+# trim DAC: 63 binary units plus the half-step unit, 32 units on each side at the
+# untrimmed code during calibration
+# kt_bias sinks one of its four 2.5 uA NMOS units from the 16 reference units,
+# so every unit carries 10 uA / 4 / 16. The slow_cold step sets the least Iu.
+REFERENCE_SINK = 10e-6 / 4
+REFERENCE_UNITS = 16
+IU = REFERENCE_SINK / REFERENCE_UNITS
+DAC_BIT_UNITS = 63
+DAC_UNITS = 64
+DAC_UNITS_PER_SIDE = 32
+
+# The kit bins pfet_01v8 only up to L = 20 um, so a longer unit is a stack of
+# segments in series.
+DAC_SEGMENT_LENGTH = 20.0
+DAC_SEGMENTS = (2, 3, 4)
+DAC_WIDTHS = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
+DAC_SWEEP = (0.5, 1.5, 0.02)
+
+
+@dataclass(frozen=True)
+class MismatchSet:
+    name: str
+    device: str
+    width: float
+    length: float
+    fingers: int
+    current_low: float
+    current_high: float
+    pairs: int
+
+    @property
+    def is_pmos(self):
+        return self.device.startswith("pfet")
+
+
+# Mismatch samples are drawn at the geometry each role is expected to end at.
+# ngspice copies the kit's binned models into every instance, and the netlist
+# expansion grows faster than linearly with the instance count (15 to 25 s for these
+# 800 transistors and 400 resistors on the shared machine), so most samples go to the
+# stage-1 pair, whose term dominates the total.
+MISMATCH_SETS = (
+    MismatchSet("pair_pfet_01v8", "pfet_01v8", 180.0, PAIR_LENGTH, 18, 1e-6, 1e-3, 50),
+    MismatchSet("pair_pfet_01v8_lvt", "pfet_01v8_lvt", 360.0, PAIR_LENGTH, 36, 1e-6, 2e-3, 160),
+    MismatchSet("stage2_pair", STAGE2_FLAVOUR, 40.0, STAGE2_PAIR_LENGTH, 1, 0.5e-6, 100e-6, 60),
+    MismatchSet("stage2_mirror", "nfet_01v8", 48.0, STAGE2_MIRROR_LENGTH, 1, 0.5e-6, 100e-6, 50),
+    MismatchSet("dac_unit", "pfet_01v8", 2.5, DAC_SEGMENT_LENGTH, 1, 5e-9, 1e-6, 80),
+)
+MISMATCH_VDD = 1.8
+MISMATCH_VDS = 1.0
+SERVO_GAIN = 100
+RESISTOR_PAIRS = 200
+
+FAILED_WORDS = re.compile(
+    r"^\s*error|no convergence|simulation interrupted|aborted|singular matrix|timestep too small|"
+    r"could not find|unknown (?:model|subckt)",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+# kit access
+
+def library_path(pdk_root, pdk):
+    path = Path(pdk_root) / pdk / LIBRARY
+    if not path.is_file():
+        raise SimulationError(f"kit library not found: {path}")
+    return path
+
+
+def section_lines(library, section, swaps=()):
+    """Lines of one section of the kit's library, with include paths made absolute.
+
+    The section is inlined rather than read with .lib, because ngspice's .lib takes
+    about 6 s to pick a section out of this file, against 0.2 s for the section's
+    own include files.
+    """
+    text = library.read_text()
+    match = re.search(rf"^\.lib\s+{section}\s*\n(.*?)^\.endl\s+{section}\b", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError(f"{library}: no section {section}")
+    body = match.group(1)
+    for old, new in swaps:
+        if old not in body:
+            raise SimulationError(f"{library}: section {section} does not include {old}")
+        body = body.replace(old, new)
+
+    lines = []
+    for line in body.splitlines():
+        include = re.match(r"\s*\.include\s+(\S+)", line)
+        if include:
+            target = library.parent / include.group(1)
+            if not target.is_file():
+                raise SimulationError(f"{library}: section {section} needs {target}, which is missing")
+            lines.append(f".include {target}")
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def corner_library(library, corner):
+    """The corner's process section with its resistor and capacitor files swapped in."""
+    rescap_res = "typical" if corner.res == "nom" else corner.res
+    rescap_cap = "typical" if corner.cap == "nom" else corner.cap
+    swaps = (
+        ("parameters_res_nom.spice", f"parameters_res_{corner.res}.spice"),
+        ("parameters_cap_nom.spice", f"parameters_cap_{corner.cap}.spice"),
+        ("res_typical__cap_typical", f"res_{rescap_res}__cap_{rescap_cap}"),
+    )
+    return section_lines(library, corner.process, swaps)
+
+
+# ngspice
+
+def run_ngspice(workdir, name, deck_lines, seed, outputs):
+    deck = workdir / f"{name}.cir"
+    deck.write_text("\n".join(deck_lines) + "\n.end\n")
+
+    # The seed must be set before the deck is read, because the kit draws its
+    # mismatch while the netlist is expanded. rndseed in .spiceinit did not give
+    # repeatable draws, so a runner sets the seed and then sources the deck.
+    runner = workdir / f"run_{name}.cir"
+    runner.write_text(f"* {name} runner\n.control\nset num_threads=1\nsetseed {seed}\n"
+                      f"source {deck}\n.endc\n.end\n")
+    for output in outputs:
+        (workdir / output).unlink(missing_ok=True)
+
+    # Our own start-up file, so that a caller's .spiceinit (an HSPICE
+    # compatibility mode, say) cannot change how the kit's mismatch is drawn.
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(workdir))
+
+    try:
+        result = subprocess.run(["ngspice", "-b", str(runner)], cwd=workdir, capture_output=True, text=True,
+                                env=environment)
+    except OSError as error:
+        raise SimulationError(f"ngspice run {name} could not start: {error}") from None
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    failed = FAILED_WORDS.search(log)
+    if result.returncode != 0 or failed:
+        if failed:
+            start = log.rfind("\n", 0, failed.start()) + 1
+            end = log.find("\n", failed.end())
+            reason = log[start:end if end >= 0 else None].strip()[:160]
+        else:
+            reason = f"exit code {result.returncode}"
+        raise SimulationError(f"ngspice run {name} failed: {reason} (log in {workdir / (name + '.log')})")
+    plots = {}
+    for output in outputs:
+        try:
+            plots[output] = rawfile.read(workdir / output)[0]
+        except rawfile.RawFileError as error:
+            raise SimulationError(f"ngspice run {name}: {error}") from None
+    return plots
+
+
+def device(instance, model):
+    return f"@m.{instance}.msky130_fd_pr__{model}"
+
+
+def vector(plot, name):
+    if not plot.has(name):
+        raise SimulationError(f"{plot.path}: no vector {name} in plot '{plot.plotname}'")
+    try:
+        return plot.vector(name)
+    except rawfile.RawFileError as error:
+        raise SimulationError(str(error)) from None
+
+
+def value(plot, name):
+    return float(vector(plot, name)[0])
+
+
+# mismatch extraction
+
+def sample_pairs(sample, override):
+    return override or sample.pairs
+
+
+def mismatch_deck(library_lines, override):
+    lines = ["* kurtrim mismatch samples, tt_mm", *library_lines, ".temp 27",
+             f"vdd vdd 0 {MISMATCH_VDD}",
+             f"vfixp fixp 0 {MISMATCH_VDD - MISMATCH_VDS}",
+             f"vfixn fixn 0 {MISMATCH_VDS}"]
+    saves = []
+    controls = []
+
+    # Each device is held at a forced drain current and a fixed drain voltage by
+    # a gate servo, so DIBL does not leak into the threshold difference.
+    for set_index, sample in enumerate(MISMATCH_SETS):
+        control = f"vctl{set_index}"
+        lines.append(f"{control} ctl{set_index} 0 1")
+        controls.append((control, sample.current_high / sample.current_low))
+        for number in range(2 * sample_pairs(sample, override)):
+            tag = f"{set_index}_{number}"
+            if sample.is_pmos:
+                lines.append(f"xm{tag} d{tag} g{tag} vdd vdd sky130_fd_pr__{sample.device} "
+                             f"w={sample.width} l={sample.length} nf={sample.fingers}")
+                lines.append(f"gi{tag} d{tag} 0 ctl{set_index} 0 {sample.current_low}")
+                lines.append(f"es{tag} g{tag} fixp d{tag} fixp {SERVO_GAIN}")
+            else:
+                lines.append(f"xm{tag} d{tag} g{tag} 0 0 sky130_fd_pr__{sample.device} "
+                             f"w={sample.width} l={sample.length} nf={sample.fingers}")
+                lines.append(f"gi{tag} vdd d{tag} ctl{set_index} 0 {sample.current_low}")
+                lines.append(f"es{tag} g{tag} fixn d{tag} fixn {SERVO_GAIN}")
+            saves.append(f"{device('xm' + tag, sample.device)}[gm]")
+
+    width, length = RL_REFERENCE
+    for number in range(2 * RESISTOR_PAIRS):
+        lines.append(f"ir{number} 0 r{number} {RL_PROBE_CURRENT}")
+        lines.append(f"xr{number} r{number} 0 0 sky130_fd_pr__res_high_po w={width} l={length}")
+
+    for start in range(0, len(saves), 8):
+        lines.append(".save " + " ".join(saves[start:start + 8]))
+    lines.append(".save all")
+    lines += [".control", "op", "write mismatch_low.raw"]
+    lines += [f"alter {control} dc={ratio}" for control, ratio in controls]
+    lines += ["op", "write mismatch_high.raw", ".endc"]
+    return lines
+
+
+def sigma_with_error(samples):
+    samples = np.asarray(samples)
+    sigma = float(np.std(samples, ddof=1))
+    return sigma, sigma / math.sqrt(2 * (len(samples) - 1))
+
+
+def extract_mismatch(plots, override):
+    low, high = plots["mismatch_low.raw"], plots["mismatch_high.raw"]
+    results = {}
+    for set_index, sample in enumerate(MISMATCH_SETS):
+        pairs = sample_pairs(sample, override)
+
+        def gate_drive(plot, number):
+            gate = value(plot, f"g{set_index}_{number}")
+            return MISMATCH_VDD - gate if sample.is_pmos else gate
+
+        def over_drive_scale(plot, current):
+            gm = [value(plot, f"{device(f'xm{set_index}_{number}', sample.device)}[gm]")
+                  for number in range(2 * pairs)]
+            return current / float(np.mean(gm))
+
+        scale_low = over_drive_scale(low, sample.current_low)
+        scale_high = over_drive_scale(high, sample.current_high)
+        vth_steps, beta_steps = [], []
+        for pair in range(pairs):
+            first, second = 2 * pair, 2 * pair + 1
+            step_low = gate_drive(low, first) - gate_drive(low, second)
+            step_high = gate_drive(high, first) - gate_drive(high, second)
+
+            # At a forced current dVgs = dVth - (Id/gm) dbeta/beta, so two currents
+            # with different Id/gm separate the two. The kit varies only the
+            # threshold, so the current-factor part found here comes from the
+            # model's mobility, which depends on the threshold.
+            beta_step = (step_low - step_high) / (scale_high - scale_low)
+            vth_steps.append(step_low + scale_low * beta_step)
+            beta_steps.append(beta_step)
+        area_root = math.sqrt(sample.width * sample.length)
+        vth_sigma, vth_error = sigma_with_error(vth_steps)
+        beta_sigma, beta_error = sigma_with_error(beta_steps)
+        results[sample.name] = {
+            "device": sample.device,
+            "width": sample.width,
+            "length": sample.length,
+            "pairs": pairs,
+            "a_vt": vth_sigma * area_root,
+            "a_vt_error": vth_error * area_root,
+            "a_beta": beta_sigma * area_root,
+            "a_beta_error": beta_error * area_root,
+            "id_over_gm": [scale_low, scale_high],
+        }
+
+    width, length = RL_REFERENCE
+    heads, bodies = [], []
+    for number in range(2 * RESISTOR_PAIRS):
+        top = value(low, f"r{number}")
+        middle = value(low, f"xr{number}.rb")
+        heads.append((top - middle) / RL_PROBE_CURRENT)
+        bodies.append(middle / RL_PROBE_CURRENT)
+    heads, bodies = np.array(heads), np.array(bodies)
+    totals = heads + bodies
+
+    def relative_steps(values):
+        return (values[0::2] - values[1::2]) / float(np.mean(values))
+
+    body_sigma, body_error = sigma_with_error(relative_steps(bodies))
+    head_sigma, head_error = sigma_with_error(relative_steps(heads))
+    total_sigma, total_error = sigma_with_error(relative_steps(totals))
+    area_root = math.sqrt(width * length)
+    results["load"] = {
+        "device": "res_high_po",
+        "width": width,
+        "length": length,
+        "pairs": RESISTOR_PAIRS,
+        "a_body": body_sigma * area_root,
+        "a_body_error": body_error * area_root,
+        "a_head": head_sigma * math.sqrt(width),
+        "a_head_error": head_error * math.sqrt(width),
+        "a_r": total_sigma * area_root,
+        "a_r_error": total_error * area_root,
+        "resistance": float(np.mean(totals)),
+        "head_share": float(np.mean(heads) / np.mean(totals)),
+    }
+    return results
+
+
+# sizing probes, pass 1
+
+def pair_name(flavour, fingers):
+    return f"{FLAVOURS.index(flavour)}_{fingers}"
+
+
+def probe_deck(library_lines, corner):
+    lines = [f"* kurtrim sizing probes, {corner.name}", *library_lines, f".temp {corner.temp}",
+             f"vdd vdd 0 {corner.vdd}", f"vin inp 0 {INPUT_LEVEL}"]
+    saves = []
+
+    # stage-1 pairs over a range of widths, both flavours
+    width, length = RL_REFERENCE
+    share = DAC_UNITS_PER_SIDE * IU
+    for flavour in FLAVOURS:
+        for fingers in PAIR_FINGERS[flavour]:
+            tag = pair_name(flavour, fingers)
+            size = f"w={fingers * PAIR_FINGER_WIDTH} l={PAIR_LENGTH} nf={fingers}"
+            lines += [
+                f"it{tag} vdd s{tag} {TAIL1}",
+                f"xpa{tag} a{tag} inp s{tag} s{tag} sky130_fd_pr__{flavour} {size}",
+                f"xpb{tag} b{tag} inp s{tag} s{tag} sky130_fd_pr__{flavour} {size}",
+                f"xra{tag} a{tag} 0 0 sky130_fd_pr__res_high_po w={width} l={length}",
+                f"xrb{tag} b{tag} 0 0 sky130_fd_pr__res_high_po w={width} l={length}",
+                f"ida{tag} vdd a{tag} {share}",
+                f"idb{tag} vdd b{tag} {share}",
+            ]
+            saves += [f"{device('xpa' + tag, flavour)}[gm]", f"{device('xpa' + tag, flavour)}[id]"]
+
+    # load resistor widths at two lengths
+    for width_index, rl_width in enumerate(RL_WIDTHS):
+        for length_index, rl_length in enumerate(RL_PROBE_LENGTHS):
+            tag = f"{width_index}_{length_index}"
+            lines += [f"irp{tag} 0 rp{tag} {RL_PROBE_CURRENT}",
+                      f"xrp{tag} rp{tag} 0 0 sky130_fd_pr__res_high_po w={rl_width} l={rl_length}"]
+
+    # stage-2 halves over pair and mirror widths, gates at the level of a loaded RL
+    level_current = TAIL1 / 2 + share
+    lines += [f"ilev vdd lev {level_current}",
+              f"xrlev lev 0 0 sky130_fd_pr__res_high_po w={width} l={length}"]
+    for pair_index, pair_width in enumerate(STAGE2_PAIR_WIDTHS):
+        for mirror_index, mirror_width in enumerate(STAGE2_MIRROR_WIDTHS):
+            tag = f"{pair_index}_{mirror_index}"
+            lines += [
+                f"ih{tag} vdd h{tag} {TAIL2 / 2}",
+                f"xq{tag} o{tag} lev h{tag} h{tag} sky130_fd_pr__{STAGE2_FLAVOUR} "
+                f"w={pair_width} l={STAGE2_PAIR_LENGTH}",
+                f"xn{tag} o{tag} o{tag} 0 0 sky130_fd_pr__nfet_01v8 w={mirror_width} l={STAGE2_MIRROR_LENGTH}",
+            ]
+            saves += [f"{device('xq' + tag, STAGE2_FLAVOUR)}[{item}]" for item in ("gm", "vdsat")]
+            saves.append(f"{device('xn' + tag, 'nfet_01v8')}[gm]")
+
+    # DAC unit stacks, diode-connected, swept in current
+    lines.append("vdac dacctl 0 1")
+    for segments in DAC_SEGMENTS:
+        for width_index, dac_width in enumerate(DAC_WIDTHS):
+            tag = f"{segments}_{width_index}"
+            lines += dac_stack(f"xu{tag}", segments, dac_width, f"gu{tag}", "vdd", f"gu{tag}")
+            lines.append(f"gd{tag} gu{tag} 0 dacctl 0 {IU}")
+
+    for start in range(0, len(saves), 8):
+        lines.append(".save " + " ".join(saves[start:start + 8]))
+    lines.append(".save all")
+    start, stop, step = DAC_SWEEP
+    lines += [".control", "op", "write probe_op.raw", f"dc vdac {start} {stop} {step}", "write probe_dc.raw", ".endc"]
+    return lines
+
+
+def dac_stack(prefix, segments, width, gate, source, drain):
+    lines = []
+    top = source
+    for index in range(segments):
+        bottom = drain if index == segments - 1 else f"{prefix}_n{index}"
+        lines.append(f"{prefix}_{index} {bottom} {gate} {top} vdd sky130_fd_pr__pfet_01v8 "
+                     f"w={width} l={DAC_SEGMENT_LENGTH}")
+        top = bottom
+    return lines
+
+
+def read_probes(plots, corner):
+    operating, sweep = plots["probe_op.raw"], plots["probe_dc.raw"]
+    pairs = {}
+    for flavour in FLAVOURS:
+        for fingers in PAIR_FINGERS[flavour]:
+            tag = pair_name(flavour, fingers)
+            gm = value(operating, f"{device('xpa' + tag, flavour)}[gm]")
+            drain_current = abs(value(operating, f"{device('xpa' + tag, flavour)}[id]"))
+            source = value(operating, f"s{tag}")
+            pairs[(flavour, fingers)] = {
+                "gm": gm,
+                "id": drain_current,
+                "gm_over_id": gm / drain_current,
+                "vsg": source - INPUT_LEVEL,
+                "headroom": corner.vdd - source,
+            }
+
+    resistors = {}
+    for width_index, rl_width in enumerate(RL_WIDTHS):
+        heads, bodies = [], []
+        for length_index in range(len(RL_PROBE_LENGTHS)):
+            tag = f"{width_index}_{length_index}"
+            top = value(operating, f"rp{tag}")
+            middle = value(operating, f"xrp{tag}.rb")
+            heads.append((top - middle) / RL_PROBE_CURRENT)
+            bodies.append(middle / RL_PROBE_CURRENT)
+        slope = (bodies[1] - bodies[0]) / (RL_PROBE_LENGTHS[1] - RL_PROBE_LENGTHS[0])
+        resistors[rl_width] = {
+            "head": float(np.mean(heads)),
+            "body_slope": slope,
+            "body_offset": bodies[0] - slope * RL_PROBE_LENGTHS[0],
+        }
+
+    stage2 = {}
+    for pair_index, pair_width in enumerate(STAGE2_PAIR_WIDTHS):
+        for mirror_index, mirror_width in enumerate(STAGE2_MIRROR_WIDTHS):
+            tag = f"{pair_index}_{mirror_index}"
+            source = value(operating, f"h{tag}")
+            stage2[(pair_width, mirror_width)] = {
+                "gm_pair": value(operating, f"{device('xq' + tag, STAGE2_FLAVOUR)}[gm]"),
+                "gm_mirror": value(operating, f"{device('xn' + tag, 'nfet_01v8')}[gm]"),
+                "headroom": corner.vdd - source,
+                "pair_vsd": source - value(operating, f"o{tag}"),
+                "pair_vdsat": abs(value(operating, f"v({device('xq' + tag, STAGE2_FLAVOUR)}[vdsat])")),
+            }
+
+    currents = sweep.scale * IU
+    dac = {}
+    for segments in DAC_SEGMENTS:
+        for width_index, dac_width in enumerate(DAC_WIDTHS):
+            vsg = corner.vdd - vector(sweep, f"gu{segments}_{width_index}")
+            dac[(segments, dac_width)] = {"current": currents, "vsg": vsg}
+    return {"pairs": pairs, "resistors": resistors, "stage2": stage2, "dac": dac}
+
+
+def resistance(fit, length):
+    return fit["head"] + fit["body_offset"] + fit["body_slope"] * length
+
+
+def dac_point(curve, current):
+    """Vsg and gm/Id of a DAC stack at the given current, from its current sweep."""
+    if not curve["current"].min() <= current <= curve["current"].max():
+        raise SimulationError(f"DAC current {current * 1e6:.3f} uA lies outside the simulated sweep")
+    log_current = np.log(curve["current"])
+    slope = np.gradient(log_current, curve["vsg"])
+    vsg = float(np.interp(math.log(current), log_current, curve["vsg"]))
+    gm_over_id = float(np.interp(math.log(current), log_current, slope))
+    return vsg, gm_over_id
+
+
+# sizes
+
+def area_for(variance_area, allowed):
+    """Area at which a variance of variance_area / area fits in what is allowed."""
+    return variance_area / allowed if allowed > 0 else math.inf
+
+
+def snap_near(size):
+    """Drawn size on the kit's 5 nm grid, in half microns from 1 um up."""
+    return round(size * 2) / 2 if size >= 1.0 else max(0.42, round(size * 200) / 200)
+
+
+def choose_pairs(coefficients, probes):
+    """Smallest simulated pair of each flavour that meets its dVth and d(W/L) terms."""
+    chosen = {}
+    for flavour in FLAVOURS:
+        coefficient = coefficients[f"pair_{flavour}"]
+        for fingers in PAIR_FINGERS[flavour]:
+            area = fingers * PAIR_FINGER_WIDTH * PAIR_LENGTH
+            scale = max(probes[name]["pairs"][(flavour, fingers)]["id"]
+                        / probes[name]["pairs"][(flavour, fingers)]["gm"] for name in probes)
+            vth_area = (coefficient["a_vt"] / TARGETS["pair_vth"]) ** 2
+            beta_area = (scale * coefficient["a_beta"] / TARGETS["pair_beta"]) ** 2
+            if area >= max(vth_area, beta_area):
+                chosen[flavour] = {"fingers": fingers, "width": fingers * PAIR_FINGER_WIDTH,
+                                   "length": PAIR_LENGTH, "required_area": max(vth_area, beta_area)}
+                break
+        else:
+            raise SimulationError(f"no simulated {flavour} pair is large enough "
+                                  f"(needs {max(vth_area, beta_area):.0f} um2)")
+    return chosen
+
+
+def choose_flavour(chosen, probes):
+    key = ("pfet_01v8", chosen["pfet_01v8"]["fingers"])
+    headroom = probes[SLOW]["pairs"][key]["headroom"]
+    return ("pfet_01v8" if headroom >= HEADROOM_MIN else "pfet_01v8_lvt"), headroom
+
+
+def unit_current(gm_slow):
+    step = max(STEP_MIN_SLOW, RANGE_MIN_SLOW / TRIM_STEPS)
+    return math.ceil(step * gm_slow / 2 / 1e-9 - 1e-6) * 1e-9
+
+
+def resistor_sigma(load, fit, width, length):
+    """Sigma of dR/R between the two loads, body and head terms."""
+    head = fit["head"]
+    body = fit["body_offset"] + fit["body_slope"] * length
+    total = head + body
+    return math.sqrt((body / total) ** 2 * load["a_body"] ** 2 / (width * length)
+                     + (head / total) ** 2 * load["a_head"] ** 2 / width)
+
+
+def size_loads(coefficients, probes, pair_ops, load_current):
+    """Narrowest probed RL width whose strip, long enough for RL_TARGET at tt, meets the resistor term."""
+    load = coefficients["load"]
+    for width in RL_WIDTHS:
+        fit = probes["tt"]["resistors"][width]
+        length = snap_near((RL_TARGET - fit["head"] - fit["body_offset"]) / fit["body_slope"])
+        terms = [load_current[name] / pair_ops[name]["gm"]
+                 * resistor_sigma(load, probes[name]["resistors"][width], width, length) for name in probes]
+        if max(terms) <= TARGETS["load_resistors"]:
+            break
+    else:
+        raise SimulationError("no probed RL width meets the resistor term")
+
+    # W L at which this width would just meet the term
+    needed = 0.0
+    for name in probes:
+        fit = probes[name]["resistors"][width]
+        head = fit["head"]
+        body = fit["body_offset"] + fit["body_slope"] * length
+        allowed = (TARGETS["load_resistors"] * pair_ops[name]["gm"] / load_current[name]) ** 2
+        head_variance = (head / (head + body)) ** 2 * load["a_head"] ** 2 / width
+        body_variance = (body / (head + body)) ** 2 * load["a_body"] ** 2
+        needed = max(needed, area_for(body_variance, allowed - head_variance))
+    return {"width": width, "length": length, "required_area": needed}
+
+
+def stage2_variances(coefficients, gm_pair, gm_mirror, pair_area, mirror_area):
+    pair = coefficients["stage2_pair"]
+    mirror = coefficients["stage2_mirror"]
+    scale = (TAIL2 / 2) / gm_pair
+    pair_variance = (pair["a_vt"] ** 2 + (scale * pair["a_beta"]) ** 2) / pair_area
+    mirror_variance = ((gm_mirror / gm_pair * mirror["a_vt"]) ** 2 + (scale * mirror["a_beta"]) ** 2) / mirror_area
+    return pair_variance, mirror_variance
+
+
+def size_stage2(coefficients, probes, gains):
+    """Smallest pair and mirror that meet the stage-2 term, with the pair saturated and room for the tail."""
+    best = None
+    for pair_width in STAGE2_PAIR_WIDTHS:
+        for mirror_width in STAGE2_MIRROR_WIDTHS:
+            pair_area = pair_width * STAGE2_PAIR_LENGTH
+            mirror_area = mirror_width * STAGE2_MIRROR_LENGTH
+            worst = 0.0
+            for name in probes:
+                point = probes[name]["stage2"][(pair_width, mirror_width)]
+                variances = stage2_variances(coefficients, point["gm_pair"], point["gm_mirror"],
+                                             pair_area, mirror_area)
+                worst = max(worst, math.sqrt(sum(variances)) / gains[name])
+            headroom = probes[SLOW]["stage2"][(pair_width, mirror_width)]["headroom"]
+            saturated = all(probes[name]["stage2"][(pair_width, mirror_width)]["pair_vsd"]
+                            >= probes[name]["stage2"][(pair_width, mirror_width)]["pair_vdsat"] for name in probes)
+            if worst <= TARGETS["stage2"] and headroom >= HEADROOM_MIN and saturated:
+                if best is None or pair_area + mirror_area < best["pair_area"] + best["mirror_area"]:
+                    best = {"pair": (pair_width, STAGE2_PAIR_LENGTH), "mirror": (mirror_width, STAGE2_MIRROR_LENGTH),
+                            "pair_area": pair_area, "mirror_area": mirror_area}
+    if best is None:
+        raise SimulationError("no probed stage-2 pair and mirror meet the stage-2 term "
+                              f"with the pair saturated and the tail above {HEADROOM_MIN} V at {SLOW}")
+
+    # area each device would need with the other one as chosen
+    pair_needed = mirror_needed = 0.0
+    for name in probes:
+        point = probes[name]["stage2"][(best["pair"][0], best["mirror"][0])]
+        allowed = (TARGETS["stage2"] * gains[name]) ** 2
+        pair_unit, mirror_unit = stage2_variances(coefficients, point["gm_pair"], point["gm_mirror"], 1.0, 1.0)
+        pair_needed = max(pair_needed, area_for(pair_unit, allowed - mirror_unit / best["mirror_area"]))
+        mirror_needed = max(mirror_needed, area_for(mirror_unit, allowed - pair_unit / best["pair_area"]))
+    best["pair_required_area"] = pair_needed
+    best["mirror_required_area"] = mirror_needed
+    return best
+
+
+def unit_sigma(coefficient, gm_over_id, area):
+    """Relative sigma of one DAC unit current; the kit's figures are for a pair, hence the 1/2."""
+    return math.sqrt(((gm_over_id * coefficient["a_vt"]) ** 2 + coefficient["a_beta"] ** 2) / (2 * area))
+
+
+def size_dac(coefficients, probes, current):
+    """Smallest probed unit stack that meets the DNL target and leaves vbdac room for the reference sink."""
+    coefficient = coefficients["dac_unit"]
+    vdd_slow = next(corner.vdd for corner in CORNERS if corner.name == SLOW)
+    best = None
+    for segments in DAC_SEGMENTS:
+        for width in DAC_WIDTHS:
+            area = width * DAC_SEGMENT_LENGTH * segments
+            sigmas = [unit_sigma(coefficient, dac_point(probes[name]["dac"][(segments, width)], current)[1], area)
+                      for name in probes]
+            vsg_slow, _ = dac_point(probes[SLOW]["dac"][(segments, width)], current)
+            if math.sqrt(DAC_BIT_UNITS) * max(sigmas) > DNL_SIGMA_MAX or vdd_slow - vsg_slow < HEADROOM_MIN:
+                continue
+            if best is None or area < best["area"]:
+                best = {"segments": segments, "width": width, "length": DAC_SEGMENT_LENGTH, "area": area,
+                        "unit_sigma": max(sigmas)}
+    if best is None:
+        raise SimulationError(f"no probed DAC unit meets the DNL target with vbdac above {HEADROOM_MIN} V at {SLOW}")
+
+    # reference units so that the mirror matches to MIRROR_SIGMA_MAX
+    sigma, area = best["unit_sigma"], best["area"]
+    best["required_area"] = area * DAC_BIT_UNITS * sigma ** 2 / DNL_SIGMA_MAX ** 2
+    best["reference_units"] = REFERENCE_UNITS
+    best["reference_required_area"] = area * (sigma / MIRROR_SIGMA_MAX) ** 2
+    return best
+
+
+# final design, pass 2
+
+def final_deck(library_lines, corner, design):
+    pair, loads, stage2, dac = design["pair"], design["loads"], design["stage2"], design["dac"]
+    flavour = design["flavour"]
+    share = DAC_UNITS_PER_SIDE * design["iu_estimate"]
+    reference_current = dac["reference_units"] * design["iu_estimate"]
+    lines = [f"* kurtrim offset budget, final sizes, {corner.name}", *library_lines, f".temp {corner.temp}",
+             f"vdd vdd 0 {corner.vdd}", f"vin inp 0 {INPUT_LEVEL}"]
+
+    # stage 1 at the untrimmed code in calibration
+    lines += [
+        f"it1 vdd tail {TAIL1}",
+        f"xma a inp tail tail sky130_fd_pr__{flavour} w={pair['width']} l={pair['length']} nf={pair['fingers']}",
+        f"xmb b inp tail tail sky130_fd_pr__{flavour} w={pair['width']} l={pair['length']} nf={pair['fingers']}",
+        f"xra a 0 0 sky130_fd_pr__res_high_po w={loads['width']} l={loads['length']}",
+        f"xrb b 0 0 sky130_fd_pr__res_high_po w={loads['width']} l={loads['length']}",
+        f"ida vdd a {share}",
+        f"idb vdd b {share}",
+    ]
+
+    # stage 2 on a and b
+    (pair_width, pair_length), (mirror_width, mirror_length) = stage2["pair"], stage2["mirror"]
+    lines += [
+        f"it2 vdd tail2 {TAIL2}",
+        f"xq1 o1 a tail2 tail2 sky130_fd_pr__{STAGE2_FLAVOUR} w={pair_width} l={pair_length}",
+        f"xq2 o2 b tail2 tail2 sky130_fd_pr__{STAGE2_FLAVOUR} w={pair_width} l={pair_length}",
+        f"xm3 o1 o1 0 0 sky130_fd_pr__nfet_01v8 w={mirror_width} l={mirror_length}",
+        f"xm4 o2 o1 0 0 sky130_fd_pr__nfet_01v8 w={mirror_width} l={mirror_length}",
+    ]
+
+    # DAC reference and one unit, its drain held at the level of a
+    for index in range(dac["reference_units"]):
+        lines += dac_stack(f"xref{index}", dac["segments"], dac["width"], "vbdac", "vdd", "vbdac")
+    lines.append(f"iref vbdac 0 {reference_current}")
+    lines += dac_stack("xunit", dac["segments"], dac["width"], "vbdac", "vdd", "du")
+    lines.append("eu du 0 a 0 1")
+
+    saves = [f"{device(name, flavour)}[{item}]" for name in ("xma", "xmb") for item in ("gm", "id")]
+    saves += [f"{device(name, STAGE2_FLAVOUR)}[gm]" for name in ("xq1", "xq2")]
+    saves += [f"{device('xma', flavour)}[vdsat]", f"{device('xq1', STAGE2_FLAVOUR)}[vdsat]"]
+    saves += [f"{device('xm3', 'nfet_01v8')}[gm]"]
+    lines.append(".save " + " ".join(saves))
+    lines.append(".save all")
+    lines += [".control", "op", "write final_op.raw",
+              f"dc iref {0.95 * reference_current} {1.05 * reference_current} {0.01 * reference_current}",
+              "write final_dc.raw", ".endc"]
+    return lines
+
+
+def read_final(plots, corner, design):
+    operating, sweep = plots["final_op.raw"], plots["final_dc.raw"]
+    flavour = design["flavour"]
+    share = DAC_UNITS_PER_SIDE * design["iu_estimate"]
+    gm1 = np.mean([value(operating, f"{device(name, flavour)}[gm]") for name in ("xma", "xmb")])
+    drain_current = np.mean([abs(value(operating, f"{device(name, flavour)}[id]")) for name in ("xma", "xmb")])
+    level = np.mean([value(operating, "a"), value(operating, "b")])
+    load_current = drain_current + share
+    tail = value(operating, "tail")
+
+    gm2 = np.mean([value(operating, f"{device(name, STAGE2_FLAVOUR)}[gm]") for name in ("xq1", "xq2")])
+    gm3 = value(operating, f"{device('xm3', 'nfet_01v8')}[gm]")
+
+    sweep_curve = {"current": sweep.scale / design["dac"]["reference_units"],
+                   "vsg": corner.vdd - vector(sweep, "vbdac")}
+    _, dac_gm_over_id = dac_point(sweep_curve, design["iu_estimate"])
+    return {
+        "gm1": float(gm1),
+        "id1": float(drain_current),
+        "gm1_over_id": float(gm1 / drain_current),
+        "vsg1": tail - INPUT_LEVEL,
+        "tail1_headroom": corner.vdd - tail,
+        "pair1_vsd": tail - level,
+        "pair1_vdsat": abs(value(operating, f"v({device('xma', flavour)}[vdsat])")),
+        "load_current": float(load_current),
+        "load_level": float(level),
+        "rl": float(level / load_current),
+        "gain1": float(gm1 * level / load_current),
+        "gm2": float(gm2),
+        "gm3": float(gm3),
+        "tail2_headroom": corner.vdd - value(operating, "tail2"),
+        "pair2_vsd": value(operating, "tail2") - value(operating, "o1"),
+        "pair2_vdsat": abs(value(operating, f"v({device('xq1', STAGE2_FLAVOUR)}[vdsat])")),
+        "vbdac": value(operating, "vbdac"),
+        "dac_vsg": corner.vdd - value(operating, "vbdac"),
+        "dac_gm_over_id": dac_gm_over_id,
+        "dac_unit_current": abs(value(operating, "i(eu)")),
+        "dac_unit_vsd": corner.vdd - value(operating, "a"),
+    }
+
+
+# budget
+
+def budget(coefficients, design, final):
+    pair, loads, stage2 = design["pair"], design["loads"], design["stage2"]
+    pair_coefficient = coefficients[f"pair_{design['flavour']}"]
+    pair_area = pair["width"] * pair["length"]
+    rows = {}
+    for name, point in final.items():
+        fit = design["resistor_fits"][name][loads["width"]]
+        resistor = resistor_sigma(coefficients["load"], fit, loads["width"], loads["length"])
+        pair_variance, mirror_variance = stage2_variances(
+            coefficients, point["gm2"], point["gm3"],
+            stage2["pair"][0] * stage2["pair"][1], stage2["mirror"][0] * stage2["mirror"][1])
+        terms = {
+            "pair_vth": pair_coefficient["a_vt"] / math.sqrt(pair_area),
+            "load_resistors": point["load_current"] / point["gm1"] * resistor,
+            "pair_beta": point["id1"] / point["gm1"] * pair_coefficient["a_beta"] / math.sqrt(pair_area),
+            "stage2": math.sqrt(pair_variance + mirror_variance) / point["gain1"],
+        }
+        terms["total"] = math.sqrt(sum(term ** 2 for term in terms.values()))
+        rows[name] = terms
+    return rows
+
+
+def trim(coefficients, design, final):
+    current = IU
+    dac = design["dac"]
+    area = dac["width"] * dac["length"] * dac["segments"]
+    rows = {}
+    for name, point in final.items():
+        sigma = unit_sigma(coefficients["dac_unit"], point["dac_gm_over_id"], area)
+        step = 2 * current / point["gm1"]
+        rows[name] = {
+            "gm1": point["gm1"],
+            "step": step,
+            "range": TRIM_STEPS * step,
+            "unit_sigma": sigma,
+            "dnl_sigma": math.sqrt(DAC_BIT_UNITS) * sigma,
+            "mirror_sigma": sigma / math.sqrt(dac["reference_units"]),
+        }
+    fast = rows[FAST]
+    residual = {
+        "half_step": fast["step"] / 2,
+        "slicer": SLICER_RESIDUAL,
+        "dac_nonlinearity": DNL_SIGMAS * fast["dnl_sigma"] * fast["step"],
+        "switches": SWITCH_RESIDUAL,
+    }
+    residual["sum"] = sum(residual.values())
+    return current, rows, residual
+
+
+def checks(rows, steps, residual, final, flavour):
+    results = []
+
+    def check(label, passed, detail):
+        results.append({"check": label, "passed": bool(passed), "detail": detail})
+
+    for key, target in TARGETS.items():
+        worst = max(rows[name][key] for name in rows)
+        check(f"{TERM_LABELS[key]} <= {target * 1e3:.2f} mV", worst <= target, f"worst {worst * 1e3:.3f} mV")
+    worst = max(rows[name]["total"] for name in rows)
+    check(f"total <= {TOTAL_TARGET * 1e3:.2f} mV", worst <= TOTAL_TARGET, f"worst {worst * 1e3:.3f} mV")
+    check(f"step at {SLOW} >= {STEP_MIN_SLOW * 1e3:.2f} mV", steps[SLOW]["step"] >= STEP_MIN_SLOW,
+          f"{steps[SLOW]['step'] * 1e3:.3f} mV")
+    check(f"31 steps at {SLOW} >= {RANGE_MIN_SLOW * 1e3:.1f} mV", steps[SLOW]["range"] >= RANGE_MIN_SLOW,
+          f"{steps[SLOW]['range'] * 1e3:.2f} mV")
+    check(f"step at {FAST} <= {STEP_MAX_FAST * 1e3:.2f} mV", steps[FAST]["step"] <= STEP_MAX_FAST,
+          f"{steps[FAST]['step'] * 1e3:.3f} mV")
+    worst = max(steps[name]["dnl_sigma"] for name in steps)
+    check(f"sigma(DNL) at 011111 to 100000 <= {DNL_SIGMA_MAX} step", worst <= DNL_SIGMA_MAX, f"worst {worst:.4f} step")
+    worst = max(steps[name]["mirror_sigma"] for name in steps)
+    check(f"DAC reference mirror sigma <= {MIRROR_SIGMA_MAX * 100:.0f}%", worst <= MIRROR_SIGMA_MAX,
+          f"worst {worst * 100:.2f}%")
+    check(f"residual at {FAST} <= {RESIDUAL_LIMIT * 1e3:.2f} mV", residual["sum"] <= RESIDUAL_LIMIT,
+          f"{residual['sum'] * 1e3:.3f} mV")
+    headroom = final[SLOW]["tail1_headroom"]
+    check(f"stage-1 tail Vsd at {SLOW} >= {HEADROOM_MIN} V", headroom >= HEADROOM_MIN, f"{headroom:.3f} V ({flavour})")
+    headroom = final[SLOW]["tail2_headroom"]
+    check(f"stage-2 tail Vsd at {SLOW} >= {HEADROOM_MIN} V", headroom >= HEADROOM_MIN, f"{headroom:.3f} V")
+    level = final[SLOW]["vbdac"]
+    check(f"vbdac at {SLOW} >= {HEADROOM_MIN} V", level >= HEADROOM_MIN, f"{level:.3f} V")
+    return results
+
+
+# report
+
+FINAL_ROWS = (
+    ("stage-1 Id (uA)", "id1", 1e6, ".2f"),
+    ("stage-1 gm1 (mS)", "gm1", 1e3, ".4f"),
+    ("stage-1 gm/Id (1/V)", "gm1_over_id", 1, ".2f"),
+    ("stage-1 Vsg (V)", "vsg1", 1, ".3f"),
+    ("stage-1 tail Vsd (V)", "tail1_headroom", 1, ".3f"),
+    ("stage-1 pair Vsd (V)", "pair1_vsd", 1, ".3f"),
+    ("stage-1 pair Vdsat (V)", "pair1_vdsat", 1, ".3f"),
+    ("RL (kOhm)", "rl", 1e-3, ".2f"),
+    ("RL current (uA)", "load_current", 1e6, ".2f"),
+    ("a, b level (V)", "load_level", 1, ".3f"),
+    ("stage-1 gain gm1 RL", "gain1", 1, ".2f"),
+    ("stage-2 gm2 (mS)", "gm2", 1e3, ".4f"),
+    ("stage-2 gm3 (mS)", "gm3", 1e3, ".4f"),
+    ("stage-2 tail Vsd (V)", "tail2_headroom", 1, ".3f"),
+    ("stage-2 pair Vsd (V)", "pair2_vsd", 1, ".3f"),
+    ("stage-2 pair Vdsat (V)", "pair2_vdsat", 1, ".3f"),
+    ("DAC unit Vsg (V)", "dac_vsg", 1, ".3f"),
+    ("vbdac (V)", "vbdac", 1, ".3f"),
+    ("DAC unit gm/Id (1/V)", "dac_gm_over_id", 1, ".2f"),
+    ("DAC unit Vsd (V)", "dac_unit_vsd", 1, ".3f"),
+    ("DAC unit current (uA)", "dac_unit_current", 1e6, ".4f"),
+)
+
+
+def table(headers, rows, aligns=None):
+    cells = [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(headers[column]), *(len(row[column]) for row in cells)) for column in range(len(headers))]
+    aligns = aligns or ["<"] + [">"] * (len(headers) - 1)
+    lines = ["  ".join(f"{header:{align}{width}}" for header, align, width in zip(headers, aligns, widths))]
+    lines.append("  ".join("-" * width for width in widths))
+    for row in cells:
+        lines.append("  ".join(f"{cell:{align}{width}}" for cell, align, width in zip(row, aligns, widths)))
+    return "\n".join(lines)
+
+
+def report(result):
+    coefficients = result["coefficients"]
+    design = result["design"]
+    corner_names = [corner.name for corner in CORNERS]
+    out = []
+
+    out.append("Mismatch coefficients (tt_mm, 27 C, one netlist, fixed seed "
+               f"{result['seed']}, error is one sigma of the estimate)")
+    rows = []
+    for sample in MISMATCH_SETS:
+        entry = coefficients[sample.name]
+        rows.append([sample.name, sample.device, f"{sample.width:g} x {sample.length:g}", entry["pairs"],
+                     f"{entry['a_vt'] * 1e3:.2f} +- {entry['a_vt_error'] * 1e3:.2f}",
+                     f"{entry['a_beta'] * 100:.4f} +- {entry['a_beta_error'] * 100:.4f}"])
+    out.append(table(["role", "device", "W x L (um)", "pairs", "A_vt (mV um)", "A_beta (% um)"], rows))
+    load = coefficients["load"]
+    out.append("")
+    out.append(table(
+        ["resistor", "W x L (um)", "pairs", "body (% um)", "head (% um^0.5)", "A_R with head (% um)", "head share"],
+        [["res_high_po", f"{load['width']:g} x {load['length']:g}", load["pairs"],
+          f"{load['a_body'] * 100:.3f} +- {load['a_body_error'] * 100:.3f}",
+          f"{load['a_head'] * 100:.3f} +- {load['a_head_error'] * 100:.3f}",
+          f"{load['a_r'] * 100:.3f} +- {load['a_r_error'] * 100:.3f}",
+          f"{load['head_share'] * 100:.1f}%"]]))
+
+    out.append("")
+    out.append(f"Stage-1 pair of each flavour (L = {PAIR_LENGTH} um, {TAIL1 * 1e6:g} uA ideal tail, "
+               f"inputs at {INPUT_LEVEL} V, body on the tail, from the sizing probes)")
+    rows = []
+    for flavour in FLAVOURS:
+        candidate = design["pair_candidates"][flavour]
+        for name in corner_names:
+            point = result["pair_operating_points"][flavour][name]
+            rows.append([flavour, f"{candidate['width']:g} / {candidate['length']:g}", name,
+                         f"{point['id'] * 1e6:.2f}", f"{point['gm'] * 1e3:.4f}", f"{point['gm_over_id']:.2f}",
+                         f"{point['vsg']:.3f}", f"{point['headroom']:.3f}"])
+    out.append(table(["flavour", "W / L (um)", "corner", "Id (uA)", "gm1 (mS)", "gm/Id (1/V)", "Vsg (V)",
+                      "tail Vsd (V)"], rows))
+    out.append(f"Flavour: {design['flavour']} (pfet_01v8 tail keeps {design['pfet_01v8_headroom']:.3f} V "
+               f"at {SLOW}, limit {HEADROOM_MIN} V)")
+
+    out.append("")
+    out.append("Operating points of the sized circuit")
+    final = result["final_operating_points"]
+    rows = [[label] + [f"{final[name][key] * scale:{style}}" for name in corner_names]
+            for label, key, scale, style in FINAL_ROWS]
+    out.append(table(["figure"] + corner_names, rows))
+
+    out.append("")
+    out.append("Offset budget (sigma, mV, input-referred)")
+    budget_rows = result["budget"]
+    rows = []
+    for key, label in TERM_LABELS.items():
+        rows.append([label] + [f"{budget_rows[name][key] * 1e3:.3f}" for name in corner_names]
+                    + [f"{TARGETS[key] * 1e3:.2f}"])
+    rows.append(["total (rss)"] + [f"{budget_rows[name]['total'] * 1e3:.3f}" for name in corner_names]
+                + [f"{TOTAL_TARGET * 1e3:.2f}"])
+    out.append(table(["term"] + corner_names + ["target"], rows))
+
+    out.append("")
+    out.append(f"Trim step (Iu = {result['iu'] * 1e6:.3f} uA, s = 2 Iu / gm1)")
+    steps = result["steps"]
+    rows = [[name, f"{steps[name]['gm1'] * 1e3:.4f}", f"{steps[name]['step'] * 1e3:.3f}",
+             f"{steps[name]['range'] * 1e3:.2f}", f"{steps[name]['dnl_sigma']:.4f}",
+             f"{steps[name]['mirror_sigma'] * 100:.2f}"] for name in corner_names]
+    out.append(table(["corner", "gm1 (mS)", "s (mV)", "31 s (mV)", "sigma DNL (step)", "mirror sigma (%)"], rows))
+
+    out.append("")
+    out.append(f"Residual after trim at {FAST} (worst case)")
+    residual = result["residual"]
+    rows = [["half step", f"{residual['half_step'] * 1e3:.3f}"],
+            ["slicer", f"{residual['slicer'] * 1e3:.3f}"],
+            [f"DAC nonlinearity ({DNL_SIGMAS} sigma DNL)", f"{residual['dac_nonlinearity'] * 1e3:.3f}"],
+            ["switches", f"{residual['switches'] * 1e3:.3f}"],
+            ["sum", f"{residual['sum'] * 1e3:.3f}"],
+            ["limit", f"{RESIDUAL_LIMIT * 1e3:.3f}"]]
+    out.append(table(["part", "mV"], rows))
+
+    out.append("")
+    out.append("Sizes (um)")
+    rows = []
+    for size in result["sizes"]:
+        rows.append([size["block"], size["device"], f"{size['width']:g}", f"{size['length']:g}", size["build"],
+                     size["count"], f"{size['area']:.1f}", f"{size['required_area']:.1f}"])
+    out.append(table(["block", "device", "W", "L", "build", "count", "W L each (um2)", "needed (um2)"], rows))
+    out.append(f"DAC unit current Iu = {result['iu'] * 1e6:.4f} uA "
+               f"(at least {result['design']['iu_minimum'] * 1e6:.4f} uA for the {SLOW} step)")
+
+    out.append("")
+    out.append("Checks")
+    out.append(table(["check", "result", "value"],
+                     [[item["check"], "pass" if item["passed"] else "FAIL", item["detail"]]
+                      for item in result["checks"]]))
+
+    out.append("")
+    runs = ", ".join(f"{name} {seconds} s" for name, seconds in result["runs"].items())
+    out.append(f"ngspice runs ({len(result['runs'])}, one kit load each): {runs}")
+    out.append(f"run time {result['runtime_s']} s")
+    return "\n".join(out)
+
+
+def figure_lines(result):
+    budget_rows, steps = result["budget"], result["steps"]
+    lines = [f"sigma_total_tt_mv = {budget_rows['tt']['total'] * 1e3:.4f}"]
+    lines += [f"step_{name}_mv = {steps[name]['step'] * 1e3:.4f}" for name in steps]
+    lines.append(f"dnl_sigma_step = {max(item['dnl_sigma'] for item in steps.values()):.4f}")
+    lines.append(f"residual_fast_hot_mv = {result['residual']['sum'] * 1e3:.4f}")
+    return "\n".join(lines)
+
+
+def size_rows(design):
+    pair, loads, stage2, dac = design["pair"], design["loads"], design["stage2"], design["dac"]
+    (pair_width, pair_length), (mirror_width, mirror_length) = stage2["pair"], stage2["mirror"]
+    dac_area = dac["width"] * dac["length"] * dac["segments"]
+    return [
+        {"block": "stage-1 pair", "device": design["flavour"], "width": pair["width"], "length": pair["length"],
+         "build": f"nf={pair['fingers']}, {PAIR_FINGER_WIDTH:g} um fingers", "count": 2,
+         "area": pair["width"] * pair["length"], "required_area": pair["required_area"]},
+        {"block": "RL", "device": "res_high_po", "width": loads["width"], "length": loads["length"],
+         "build": "one strip", "count": 2, "area": loads["width"] * loads["length"],
+         "required_area": loads["required_area"]},
+        {"block": "stage-2 pair", "device": STAGE2_FLAVOUR, "width": pair_width, "length": pair_length,
+         "build": "nf=1", "count": 2, "area": pair_width * pair_length,
+         "required_area": stage2["pair_required_area"]},
+        {"block": "stage-2 mirror", "device": "nfet_01v8", "width": mirror_width, "length": mirror_length,
+         "build": "nf=1", "count": 2, "area": mirror_width * mirror_length,
+         "required_area": stage2["mirror_required_area"]},
+        {"block": "DAC unit", "device": "pfet_01v8", "width": dac["width"], "length": dac["length"],
+         "build": f"{dac['segments']} in series", "count": f"{DAC_UNITS} (63 + half-step)",
+         "area": dac_area, "required_area": dac["required_area"]},
+        {"block": "DAC reference", "device": "pfet_01v8", "width": dac["width"], "length": dac["length"],
+         "build": f"{dac['segments']} in series", "count": f"{dac['reference_units']} unit(s)",
+         "area": dac_area, "required_area": dac["reference_required_area"]},
+    ]
+
+
+# flow
+
+def run_parallel(jobs, tasks):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks}
+        errors = []
+        results = {}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except SimulationError as error:
+                errors.append(str(error))
+        if errors:
+            raise SimulationError("; ".join(errors))
+    return results
+
+
+def widened(coefficients):
+    """Coefficients raised by one standard error, so that sizes hold for a fresh seed too."""
+    result = {}
+    for name, entry in coefficients.items():
+        entry = dict(entry)
+        for key in [key for key in entry if f"{key}_error" in entry]:
+            entry[key] += entry[f"{key}_error"]
+        result[name] = entry
+    return result
+
+
+def evaluate(arguments, library, workroot):
+    sections = {corner.name: corner_library(library, corner) for corner in CORNERS}
+    sections["tt_mm"] = section_lines(library, "tt_mm")
+    timings = {}
+
+    def job(name, deck_lines, outputs):
+        def task():
+            folder = workroot / name
+            folder.mkdir()
+            started = time.monotonic()
+            plots = run_ngspice(folder, name, deck_lines, arguments.seed, outputs)
+            timings[name] = round(time.monotonic() - started, 1)
+            return plots
+        return name, task
+
+    # pass 1: mismatch samples and sizing probes
+    tasks = [job("mismatch", mismatch_deck(sections["tt_mm"], arguments.pairs),
+                 ["mismatch_low.raw", "mismatch_high.raw"])]
+    tasks += [job(f"probe_{corner.name}", probe_deck(sections[corner.name], corner),
+                  ["probe_op.raw", "probe_dc.raw"]) for corner in CORNERS]
+    first = run_parallel(arguments.jobs, tasks)
+    coefficients = extract_mismatch(first["mismatch"], arguments.pairs)
+    probes = {corner.name: read_probes(first[f"probe_{corner.name}"], corner) for corner in CORNERS}
+
+    # sizing
+    sizing = widened(coefficients)
+    candidates = choose_pairs(sizing, probes)
+    flavour, pfet_headroom = choose_flavour(candidates, probes)
+    pair = candidates[flavour]
+    pair_ops = {name: probes[name]["pairs"][(flavour, pair["fingers"])] for name in probes}
+    iu_estimate = IU
+    load_current = {name: pair_ops[name]["id"] + DAC_UNITS_PER_SIDE * iu_estimate for name in probes}
+    loads = size_loads(sizing, probes, pair_ops, load_current)
+    gains = {name: pair_ops[name]["gm"] * resistance(probes[name]["resistors"][loads["width"]], loads["length"])
+             for name in probes}
+    stage2 = size_stage2(sizing, probes, gains)
+    dac = size_dac(sizing, probes, iu_estimate)
+    design = {
+        "flavour": flavour,
+        "pfet_01v8_headroom": pfet_headroom,
+        "pair_candidates": candidates,
+        "pair": pair,
+        "loads": loads,
+        "stage2": stage2,
+        "dac": dac,
+        "iu_estimate": iu_estimate,
+        "iu_minimum": unit_current(pair_ops[SLOW]["gm"]),
+        "resistor_fits": {name: probes[name]["resistors"] for name in probes},
+    }
+
+    # pass 2: the sized circuit at every corner, which every figure below comes from
+    tasks = [job(f"final_{corner.name}", final_deck(sections[corner.name], corner, design),
+                 ["final_op.raw", "final_dc.raw"]) for corner in CORNERS]
+    second = run_parallel(arguments.jobs, tasks)
+    final = {corner.name: read_final(second[f"final_{corner.name}"], corner, design) for corner in CORNERS}
+
+    rows = budget(coefficients, design, final)
+    iu, steps, residual = trim(coefficients, design, final)
+    result = {
+        "kit": str(library),
+        "seed": arguments.seed,
+        "runs": timings,
+        "coefficients": coefficients,
+        "pair_operating_points": {
+            flavour_name: {name: probes[name]["pairs"][(flavour_name, candidates[flavour_name]["fingers"])]
+                           for name in probes}
+            for flavour_name in FLAVOURS},
+        "design": {key: item for key, item in design.items() if key != "resistor_fits"},
+        "final_operating_points": final,
+        "budget": rows,
+        "iu": iu,
+        "steps": steps,
+        "residual": residual,
+        "sizes": size_rows(design),
+        "checks": checks(rows, steps, residual, final, flavour),
+    }
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    parser.add_argument("--pdk", default="sky130A")
+    parser.add_argument("--seed", type=int, default=1301)
+    parser.add_argument("--pairs", type=int, help="device pairs drawn in every mismatch set, in place of the defaults")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--json", type=Path, help="write sizes and figures to this file")
+    parser.add_argument("--keep", action="store_true", help="keep the decks and logs in the temporary folder")
+    parser.add_argument("--figures", action="store_true",
+                        help="print only the main figures, one 'name = value' line each, for the sign-off")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+
+    try:
+        library = library_path(arguments.pdk_root, arguments.pdk)
+    except SimulationError as error:
+        print(f"offset_budget: {error}", file=sys.stderr)
+        return 2
+    workroot = Path(tempfile.mkdtemp(prefix="offset_budget_"))
+    try:
+        result = evaluate(arguments, library, workroot)
+    except SimulationError as error:
+        print(f"offset_budget: {error}", file=sys.stderr)
+        print(f"offset_budget: decks and logs kept in {workroot}", file=sys.stderr)
+        return 2
+    result["runtime_s"] = round(time.monotonic() - started, 1)
+
+    print(figure_lines(result) if arguments.figures else report(result))
+    if arguments.json:
+        arguments.json.write_text(json.dumps(result, indent=2, default=float) + "\n")
+    if arguments.keep:
+        print(f"decks and logs kept in {workroot}")
+    else:
+        shutil.rmtree(workroot)
+
+    failed = [item["check"] for item in result["checks"] if not item["passed"]]
+    if failed:
+        print(f"\noffset_budget: {len(failed)} target(s) missed: " + "; ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
