@@ -112,7 +112,8 @@ def test_prints_every_size(budget):
         assert width >= 0.42 and length > 0, block
         for size in (width, length):
             assert abs(size * 200 - round(size * 200)) < 1e-6, f"{block}: {size} is off the 5 nm grid"
-    assert re.search(rf"^DAC unit current Iu = {NUMBER} uA$", result.stdout, re.MULTILINE)
+    assert re.search(rf"^DAC unit current Iu = {NUMBER} uA \(at least {NUMBER} uA for the slow_cold step\)$",
+                     result.stdout, re.MULTILINE)
     assert {size["block"] for size in figures["sizes"]} == set(SIZES)
     assert "fingers" in figures["sizes"][0]["build"]
 
@@ -122,7 +123,8 @@ def test_prints_step_and_range_at_every_corner(budget):
     rows = table_lines(result.stdout, "Trim step")
     for corner in CORNERS:
         _, step, span, *_ = row_numbers(rows, corner)
-        assert span == pytest.approx(31 * step, abs=0.01), corner
+        # the step is printed to 1 uV, so 31 of them carry up to 16 uV of rounding
+        assert span == pytest.approx(31 * step, abs=0.02), corner
         assert figures["steps"][corner]["range"] == pytest.approx(31 * figures["steps"][corner]["step"])
     iu = figures["iu"]
     for corner in CORNERS:
