@@ -20,7 +20,8 @@ Stage-1 gm/Id below the plan's 22
 The lvt pair saturates near gm/Id = 19.4 at typical even at W/L = 800
 (20.7 at slow_cold, 17.9 at fast_hot), because the card's slope factor is
 larger than the plan assumed. We kept the 40 uA tail and took gm1 near
-0.39 mS. The trim step came out at 0.87 mV at typical, and the range is
+0.36 mS with the budget's 360 um by 0.5 um pair. The trim step came out at
+0.86 mV at typical, and the range is
 still 24 mV or more at slow_cold on every seed (trim_range).
 
 Low second-stage gain
@@ -39,9 +40,11 @@ loads of about 16 kOhm and low resistors it sat at 0.355 V, so the stage-2 sourc
 sat near 0.82 V and the output device left saturation at about 0.72 V. At
 `out` = 0.5 V it had too little Vsd to give gain. The loads are now about
 20 kOhm (two 62 um by 2 um segments a side), which lifts the common mode
-to about 0.5 V at typical. The gain with `out` at the trip point is 57.4 dB
-at typical and 49.3 dB at fast_hot, still short of the 56 dB target there
-(listed in ``signoff/pending``). The trip point sits at 0.492 V at fast_hot,
+to about 0.5 V at typical. The gain with `out` at the trip point is 56.9 dB
+at typical and 49.2 dB at fast_hot, still short of the 56 dB target there
+(listed in ``signoff/pending``). A wider mirror (64 and 96 um at L = 8 um,
+64 um at L = 4 um) moved it by less than 0.5 dB, so the output resistance at
+85 C is the limit, and a cascode is the next step. The trip point sits at 0.492 V at fast_hot,
 so the slicer error is 0.03 mV.
 
 PMOS steering switches in the DAC

@@ -48,28 +48,43 @@ Every figure below comes from the schematic (the xschem leaf cells with their es
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Transimpedance at 1 kHz | 150 to 250 kOhm | 199.8 | 221.0 | 176.9 |
-| -3 dB bandwidth | at least 150 kHz | 321 | 251 | 392 |
-| Input noise, 100 Hz to 100 kHz | at most 250 pA rms | 99.6 | 87.2 | 120.8 |
+| Transimpedance at 1 kHz | 150 to 250 kOhm | 199.8 | 221.0 | 177.0 |
+| -3 dB bandwidth | at least 150 kHz | 322 | 252 | 396 |
+| Input noise, 100 Hz to 100 kHz | at most 250 pA rms | 99.6 | 87.1 | 117.6 |
 | Input noise at typical (stretch) | at most 130 pA rms | 99.6 | | |
-| Phase margin | at least 50 deg | 81.0 | 97.3 | 62.7 |
-| Trim range up, 30 seeds | at least 20 mV | 26.1 | 24.0 | 28.7 |
-| Trim range down, 30 seeds | at least 20 mV | 26.9 | 24.8 | 29.4 |
+| Phase margin | at least 50 deg | 80.4 | 96.3 | 64.7 |
+| Trim range up, 30 seeds | at least 20 mV | 26.4 | 24.2 | 28.7 |
+| Trim range down, 30 seeds | at least 20 mV | 27.1 | 24.9 | 29.5 |
 | Calibration time, 3 seeds | at most 1000 us | 555 | 555 | 555 |
-| Output offset after trim, 3 seeds | at most 1 mV | 0.27 | 0.25 | 0.30 |
-| Pulse transimpedance after calibration | 150 to 250 kOhm | 200.3 | 221.5 | 176.4 |
-| Supply current after calibration | at most 250 uA | 111.2 | | |
+| Output offset after trim, 3 seeds | at most 1 mV | 0.28 | 0.38 | 0.38 |
+| Pulse transimpedance after calibration | 150 to 250 kOhm | 200.2 | 221.5 | 176.2 |
+| Supply current after calibration | at most 250 uA | 111.1 | | |
 | Offset at -20 and 85 C after a trim at 27 C, 30 seeds (stretch) | at most 1.5 mV | 0.56 | | |
 
 The design margins are printed by the same run but gate nothing:
 
 | Margin | Target | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| A0 with `out` at the trip point | at least 56 dB | 57.4 | 59.8 | 49.3 |
+| A0 with `out` at the trip point | at least 56 dB | 56.9 | 59.2 | 49.2 |
 | Slicer trip point | 0.4 to 0.6 V | 0.509 | 0.517 | 0.492 |
 | Stage-1 tail Vsd | at least 0.2 V | 0.96 | 0.60 | 1.34 |
-| Stage-2 tail Vsd | at least 0.2 V | 0.69 | 0.32 | 1.08 |
-| Untrimmed offset, sigma of 30 seeds | at most 1.4 mV | 0.88 | | |
+| Stage-2 tail Vsd | at least 0.2 V | 0.71 | 0.34 | 1.10 |
+| Untrimmed offset, sigma of 30 seeds | at most 1.4 mV | 1.13 | | |
+
+## Offset budget
+
+`design/offset_budget.py` works the specification's offset expression with Pelgrom coefficients that it extracts from the kit's own mismatch models (one ngspice netlist of device pairs, fixed seed), and the operating points of the sized circuit at each corner. The sizes of the pair, the loads, the stage-2 mirror and the DAC units in the schematics come from it, while the stage-2 pair is set by the open-loop gain and only checked. Its figures, from a run on the kit's device models and not on our schematics:
+
+| Term (input-referred sigma) | tt | slow_cold | fast_hot | Target |
+|---|---|---|---|---|
+| Pair dVth | 1.106 mV | 1.106 mV | 1.106 mV | 1.2 mV |
+| RL mismatch | 0.175 mV | 0.162 mV | 0.191 mV | 0.3 mV |
+| Pair d(W/L) | 0.080 mV | 0.074 mV | 0.088 mV | 0.3 mV |
+| Stage 2 through stage 1 | 0.067 mV | 0.055 mV | 0.084 mV | 0.4 mV |
+| Total | 1.125 mV | 1.122 mV | 1.129 mV | 1.4 mV |
+| Trim step 2 Iu / gm1 | 0.864 mV | 0.801 mV | 0.946 mV | 0.69 to 0.98 mV |
+
+The 30 seeds of trim_range at typical give a sigma of 1.132 mV for the untrimmed offset on the schematic, a ratio of 1.006 to the budget's total. The sign-off run holds that ratio between 1/1.5 and 1.5 as a goal.
 
 The demo run (`make demo`, schematic at typical) calibrates and then amplifies a 1 uA pulse:
 
