@@ -4,7 +4,9 @@ kurtrim system: enable, trim search through d_cosim, then a 1 uA photocurrent pu
 .include $ROOT/benches/fixture.sp
 
 * bench clock and enable
-vclk clk_drive 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclk clk_source clk_drive 1k
+cclk clk_drive 0 50f
 ven en_drive 0 pwl(0 0 20u 0 20.01u {vdd})
 ren en_drive en 1k
 cen en 0 50f

@@ -4,7 +4,8 @@ Design review
 The plan of kurtrim was reviewed before any circuit was drawn. The reviewers
 had the specification and the plan only, and worked concrete cases through it
 by hand: headroom, range and stability at the worst corner, the search
-sequence, and the CPU time of the benches. Each finding below was fixed in the
+sequence, and the CPU time of the benches. The figures in the failing cases are
+their hand calculations, not simulations. Each finding below was fixed in the
 plan before the first cell was drawn, and no limit was eased. The last column
 names the bench, test or run that shows the fix holds; where that run does not
 exist yet, the row says so and the item stands in ``signoff/pending``.

@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each failure met while the circuit was brought up, with its cause and the
-fix. Figures are from ngspice on the schematic unless a note says otherwise.
+fix. The figures of the first four notes come from ngspice runs of single
+stages on the kit's models at the three corners, made while sizing and not
+kept in the repository. The figures after each fix, and those of the later
+notes, come from the benches named, on the schematic.
 
 Stage-1 pair out of headroom with pfet_01v8
 -------------------------------------------
@@ -21,8 +24,8 @@ The lvt pair saturates near gm/Id = 19.4 at typical even at W/L = 800
 (20.7 at slow_cold, 17.9 at fast_hot), because the card's slope factor is
 larger than the plan assumed. We kept the 40 uA tail and took gm1 near
 0.36 mS with the budget's 360 um by 0.5 um pair. The trim step came out at
-0.86 mV at typical, and the range is
-still 24 mV or more at slow_cold on every seed (trim_range).
+0.86 mV at typical, and the range is still 24 mV or more at slow_cold on
+every seed (trim_range).
 
 Low second-stage gain
 ---------------------

@@ -61,6 +61,8 @@ Every figure below comes from the schematic (the xschem leaf cells with their es
 | Supply current after calibration | at most 250 uA | 111.1 | | |
 | Offset at -20 and 85 C after a trim at 27 C, 30 seeds (stretch) | at most 1.5 mV | 0.56 | | |
 
+The drift row is stated at typical only. Its bench also runs at the other two corners, outside CI (`signoff sim signoff/kurtrim.toml drift --corner NAME --samples 0`, schematic, no mismatch): 0.16 mV at slow_cold and 1.28 mV at fast_hot, where the offset at 85 C is the larger.
+
 The design margins are printed by the same run but gate nothing:
 
 | Margin | Target | tt | slow_cold | fast_hot |
