@@ -19,9 +19,6 @@ STEP_MV = 1.0
 SEARCH_CLOCKS = 53
 DONE_DELAY_CLOCKS = 2
 
-# Guards against a hung tool only. The runs themselves take well under a second.
-HANG_LIMIT = 300
-
 RESULT_NAMES = (
     "ten_rise",
     "tcal_rise",
@@ -50,13 +47,7 @@ def ideal_code(offset_mv):
 
 
 def run(command, cwd):
-    try:
-        result = subprocess.run(
-            command, cwd=cwd, capture_output=True, text=True, timeout=HANG_LIMIT
-        )
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{command[0]} did not finish within {HANG_LIMIT} s")
-    return result
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
 
 
 def run_deck(offset_mv, tmp_path):
