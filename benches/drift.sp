@@ -19,7 +19,6 @@ op
 let supply = v(vdd)
 set high = $&supply
 alter vcal = $high
-alter vt5 = 0
 foreach source vt5 vt4 vt3 vt2 vt1 vt0
   alter $source = $high
   op

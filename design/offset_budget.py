@@ -737,8 +737,8 @@ def size_dac(coefficients, probes, current):
 def final_deck(library_lines, corner, design):
     pair, loads, stage2, dac = design["pair"], design["loads"], design["stage2"], design["dac"]
     flavour = design["flavour"]
-    share = DAC_UNITS_PER_SIDE * design["iu_estimate"]
-    reference_current = dac["reference_units"] * design["iu_estimate"]
+    share = DAC_UNITS_PER_SIDE * IU
+    reference_current = dac["reference_units"] * IU
     lines = [f"* kurtrim offset budget, final sizes, {corner.name}", *library_lines, f".temp {corner.temp}",
              f"vdd vdd 0 {corner.vdd}", f"vin inp 0 {INPUT_LEVEL}"]
 
@@ -785,7 +785,7 @@ def final_deck(library_lines, corner, design):
 def read_final(plots, corner, design):
     operating, sweep = plots["final_op.raw"], plots["final_dc.raw"]
     flavour = design["flavour"]
-    share = DAC_UNITS_PER_SIDE * design["iu_estimate"]
+    share = DAC_UNITS_PER_SIDE * IU
     gm1 = np.mean([value(operating, f"{device(name, flavour)}[gm]") for name in ("xma", "xmb")])
     drain_current = np.mean([abs(value(operating, f"{device(name, flavour)}[id]")) for name in ("xma", "xmb")])
     level = np.mean([value(operating, "a"), value(operating, "b")])
@@ -797,7 +797,7 @@ def read_final(plots, corner, design):
 
     sweep_curve = {"current": sweep.scale / design["dac"]["reference_units"],
                    "vsg": corner.vdd - vector(sweep, "vbdac")}
-    _, dac_gm_over_id = dac_point(sweep_curve, design["iu_estimate"])
+    _, dac_gm_over_id = dac_point(sweep_curve, IU)
     return {
         "gm1": float(gm1),
         "id1": float(drain_current),
@@ -1139,13 +1139,12 @@ def evaluate(arguments, library, workroot):
     flavour, pfet_headroom = choose_flavour(candidates, probes)
     pair = candidates[flavour]
     pair_ops = {name: probes[name]["pairs"][(flavour, pair["fingers"])] for name in probes}
-    iu_estimate = IU
-    load_current = {name: pair_ops[name]["id"] + DAC_UNITS_PER_SIDE * iu_estimate for name in probes}
+    load_current = {name: pair_ops[name]["id"] + DAC_UNITS_PER_SIDE * IU for name in probes}
     loads = size_loads(sizing, probes, pair_ops, load_current)
     gains = {name: pair_ops[name]["gm"] * resistance(probes[name]["resistors"][loads["width"]], loads["length"])
              for name in probes}
     stage2 = size_stage2(sizing, probes, gains)
-    dac = size_dac(sizing, probes, iu_estimate)
+    dac = size_dac(sizing, probes, IU)
     design = {
         "flavour": flavour,
         "pfet_01v8_headroom": pfet_headroom,
@@ -1154,7 +1153,6 @@ def evaluate(arguments, library, workroot):
         "loads": loads,
         "stage2": stage2,
         "dac": dac,
-        "iu_estimate": iu_estimate,
         "iu_minimum": unit_current(pair_ops[SLOW]["gm"]),
         "resistor_fits": {name: probes[name]["resistors"] for name in probes},
     }
