@@ -75,7 +75,7 @@ The design margins are printed by the same run but gate nothing:
 
 ## Offset budget
 
-`design/offset_budget.py` works the specification's offset expression with Pelgrom coefficients that it extracts from the kit's own mismatch models (one ngspice netlist of device pairs, fixed seed), and the operating points of the sized circuit at each corner. The sizes of the pair, the loads, the stage-2 mirror and the DAC units in the schematics come from it, while the stage-2 pair is set by the open-loop gain and only checked. Its figures, from a run on the kit's device models and not on our schematics:
+`design/offset_budget.py` works the specification's offset expression with Pelgrom coefficients that it extracts from the kit's own mismatch models (one ngspice netlist of device pairs, fixed seed), and the operating points of the sized circuit at each corner. The sizes of the pair, the loads, the stage-2 mirror and the DAC units in the schematics come from it, while the stage-2 pair is set by the open-loop gain and only checked. Its figures below come from the run `python3 design/offset_budget.py` (also the budget bench of `make check`), on the kit's device models and not on our schematics:
 
 | Term (input-referred sigma) | tt | slow_cold | fast_hot | Target |
 |---|---|---|---|---|
