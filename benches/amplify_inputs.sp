@@ -3,6 +3,8 @@ ven en_drive 0 {vdd}
 ren en_drive en 1k
 vcal cal_drive 0 0
 rcal cal_drive cal 1k
+vaz az_drive 0 0
+raz az_drive az 1k
 vt5 t5_drive 0 {vdd}
 rt5 t5_drive t5 1k
 vt4 t4_drive 0 0

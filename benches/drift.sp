@@ -8,7 +8,7 @@ cpd pd 0 20p
 ipd pd 0 dc 0
 cload out 0 10p
 
-xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal cmp kurtrim
+xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal az cmp kurtrim
 
 * The search is the logic's: set each bit from the MSB, keep it while cmp
 * stays low (out below the slicer's trip point).

@@ -11,7 +11,7 @@ cload out 0 10p
 vinn inn 0 0.5
 
 * slicer alone, driven through S_slice as in calibration
-xswitches vdd 0 cal pd_open slicer_inn vref fb_open slicer_in cmp kt_switches
+xswitches vdd 0 cal az pd_open slicer_inn vref fb_open slicer_in cmp kt_switches
 vslicer slicer_in 0 0.5
 rpd_open pd_open vref 1meg
 rfb_open fb_open slicer_inn 1meg

@@ -16,7 +16,7 @@ cpd pd 0 20p
 ipd pd 0 pwl(0 0 700u 0 701u 1u 800u 1u 801u 0)
 cload out 0 10p
 
-xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal cmp kurtrim
+xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal az cmp kurtrim
 
 * logic: the SystemVerilog search in Verilator
 * Digital nodes carry a _d suffix, because a bridge that shares its node name
@@ -37,6 +37,8 @@ rt2 t2_drive t2 1k
 rt1 t1_drive t1 1k
 rt0 t0_drive t0 1k
 rcal cal_drive cal 1k
+vaz az_drive 0 0
+raz az_drive az 1k
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ cpd pd 0 20p
 ipd pd 0 dc 0
 cload out 0 10p
 
-xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal cmp kurtrim
+xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal az cmp kurtrim
 
 * The photodiode is a current source, so the loop has unity gain at DC and
 * every shift of out is the input-referred shift of the trim.

@@ -8,6 +8,7 @@ T {kt_switches: mode switches and the slicer} -40 -420 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=cal}
+C {devices/iopin.sym} -300 -200 0 0 {name=p10 lab=az}
 C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=pd}
 C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=inn}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vref}
