@@ -145,6 +145,18 @@ def input_noise(frequency, density, low=100.0, high=100e3):
     }
 
 
+def noisiest_code(by_code):
+    """Noise figures of the noisiest trim code, with the total at every code."""
+    if not by_code:
+        raise MeasureError("no trim code has a noise result")
+    worst = max(by_code, key=lambda code: by_code[code]["in_rms_pa"])
+    result = dict(by_code[worst])
+    result["worst_code"] = worst
+    for code, figures_at_code in sorted(by_code.items()):
+        result[f"in_rms_code{code}_pa"] = figures_at_code["in_rms_pa"]
+    return result
+
+
 # loop gain
 
 def tian_loop_gain(fbc_voltage, fbs_voltage, probe_current):

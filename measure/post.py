@@ -19,9 +19,15 @@ def tia_ac(folder):
     return figures.transimpedance(plot.vector("frequency"), plot.vector("v(out)"))
 
 
+NOISE_CODES = (32, 0, 63)
+
+
 def tia_noise(folder):
-    plot = rawfile.read_plot(folder / "tia_noise.raw", "frequency", "inoise_spectrum")
-    return figures.input_noise(plot.vector("frequency"), plot.vector("inoise_spectrum").real)
+    by_code = {}
+    for code in NOISE_CODES:
+        plot = rawfile.read_plot(folder / f"tia_noise_code{code}.raw", "frequency", "inoise_spectrum")
+        by_code[code] = figures.input_noise(plot.vector("frequency"), plot.vector("inoise_spectrum").real)
+    return figures.noisiest_code(by_code)
 
 
 def tia_loop(folder):

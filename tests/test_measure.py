@@ -318,10 +318,36 @@ def test_noise_failures():
 
 def test_tia_noise_post_on_ngspice(ngspice_runs):
     values = post("tia_noise", ngspice_runs)
-    density = math.sqrt(4 * BOLTZMANN * KELVIN_27C / 200e3)
-    assert values["in_rms_pa"] == pytest.approx(density * math.sqrt(1e5 - 100) * 1e12, rel=1e-3)
+
+    def rms_pa(resistance):
+        return math.sqrt(4 * BOLTZMANN * KELVIN_27C / resistance) * math.sqrt(1e5 - 100) * 1e12
+
+    density = math.sqrt(4 * BOLTZMANN * KELVIN_27C / 100e3)
+    assert values["worst_code"] == 0
+    assert values["in_rms_pa"] == pytest.approx(rms_pa(100e3), rel=1e-3)
     assert values["in_density_fa_1k"] == pytest.approx(density * 1e15, rel=1e-3)
     assert values["in_density_fa_50k"] == pytest.approx(density * 1e15, rel=1e-3)
+    assert values["in_rms_code32_pa"] == pytest.approx(rms_pa(200e3), rel=1e-3)
+    assert values["in_rms_code63_pa"] == pytest.approx(rms_pa(400e3), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 32, 63), (63, 32, 0)])
+def test_noisiest_code_in_both_orders(order):
+    totals = dict(zip(order, (120.0, 80.0, 100.0)))
+    by_code = {code: {"in_rms_pa": total, "in_density_fa_1k": total / 10} for code, total in totals.items()}
+    result = figures.noisiest_code(by_code)
+    assert result["worst_code"] == order[0]
+    assert result["in_rms_pa"] == 120.0
+    assert result["in_density_fa_1k"] == 12.0
+    assert result[f"in_rms_code{order[1]}_pa"] == 80.0
+    with pytest.raises(MeasureError, match="no trim code"):
+        figures.noisiest_code({})
+
+
+def test_tia_noise_post_needs_every_code(ngspice_runs, tmp_path):
+    for code in (32, 63):
+        shutil.copy(ngspice_runs / f"tia_noise_code{code}.raw", tmp_path)
+    assert_fails("tia_noise", tmp_path, "tia_noise_code0.raw")
 
 
 # loop gain
