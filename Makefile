@@ -3,7 +3,7 @@ CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists demo test check clean
+.PHONY: all netlists demo test check crossings clean
 all: netlists cosim
 
 build/python.stamp: requirements.txt
@@ -35,6 +35,12 @@ test: all build/python.stamp
 
 check: test
 	signoff run signoff/kurtrim.toml
+
+# the crossing table of doc/crossings.rst
+crossings: all build/python.stamp
+	signoff run signoff/crossings.toml
+	python3 -m measure.crossings_table build/signoff/crossings/spec/values.csv doc/crossings_table.rst \
+	  --source "signoff run signoff/crossings.toml, run by make crossings"
 
 clean:
 	rm -rf build
