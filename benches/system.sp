@@ -23,10 +23,10 @@ xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal az cmp kurtrim
 * with an analog net drives it to half the supply.
 ain_bridge [clk_drive en cmp] [clk_d en_d cmp_d] logic_in
 .model logic_in adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
-asar [cmp_d en_d clk_d] [done_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d] search
+asar [cmp_d en_d clk_d] [az_d done_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d] search
 .model search d_cosim(simulation = "$ROOT/build/cosim/kurtrim_sar_cosim.so")
-aout_bridge [t5_d t4_d t3_d t2_d t1_d t0_d cal_d done_d]
-+ [t5_drive t4_drive t3_drive t2_drive t1_drive t0_drive cal_drive done] logic_out
+aout_bridge [t5_d t4_d t3_d t2_d t1_d t0_d cal_d az_d done_d]
++ [t5_drive t4_drive t3_drive t2_drive t1_drive t0_drive cal_drive az_drive done] logic_out
 .model logic_out dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n)
 
 * standard-cell drive into the analog pins
@@ -37,13 +37,12 @@ rt2 t2_drive t2 1k
 rt1 t1_drive t1 1k
 rt0 t0_drive t0 1k
 rcal cal_drive cal 1k
-vaz az_drive 0 0
 raz az_drive az 1k
 
 .control
 set num_threads=1
-save v(en) v(cal) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
+save v(en) v(cal) v(az) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
 tran 100n 820u
-write system.raw v(en) v(cal) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
+write system.raw v(en) v(cal) v(az) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
 .endc
 .end

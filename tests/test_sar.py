@@ -1,14 +1,23 @@
 """Trim search logic in ngspice d_cosim and in Icarus."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
-import pytest
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import rawfile  # noqa: E402
+
 DECK = ROOT / "tests" / "cases" / "sar_cosim.cir"
 TESTBENCH = ROOT / "tests" / "cases" / "kurtrim_sar_tb.sv"
 RTL = ROOT / "rtl" / "kurtrim_sar.sv"
@@ -18,6 +27,13 @@ CLOCK_PERIOD = 10e-6
 STEP_MV = 1.0
 SEARCH_CLOCKS = 53
 DONE_DELAY_CLOCKS = 2
+VDD = 1.8
+SYNC_CLOCKS = 2
+AZ_LEAD_CLOCKS = 2
+
+# az per clock from the rise of cal: SETTLE less its last two clocks, then the
+# first two clocks of each of the six bit windows
+AZ_SCHEDULE = [1] * 14 + [0] * 2 + ([1] * 2 + [0] * 4) * 6
 
 RESULT_NAMES = (
     "ten_rise",
@@ -59,8 +75,13 @@ def run_deck(offset_mv, tmp_path):
     text = DECK.read_text()
     param = re.compile(r"^\.param offset_mv = \S+$", re.MULTILINE)
     assert len(param.findall(text)) == 1, "offset_mv .param line not found in the deck"
+    text = param.sub(f".param offset_mv = {offset_mv}", text)
+    write = re.compile(r"^write sar_cosim\.raw ", re.MULTILINE)
+    assert len(write.findall(text)) == 1, "write line not found in the deck"
+    waveforms = tmp_path / "sar_cosim.raw"
+    text = write.sub(f"write {waveforms} ", text)
     deck = tmp_path / f"sar_cosim_{offset_mv:+.1f}.cir"
-    deck.write_text(param.sub(f".param offset_mv = {offset_mv}", text))
+    deck.write_text(text)
 
     # The library path in the deck is relative to the project root
     result = run([ngspice, "-b", str(deck)], ROOT)
@@ -77,14 +98,41 @@ def run_deck(offset_mv, tmp_path):
     assert not missing, f"no result for {missing}\n{output}"
 
     try:
-        return {name: float(value) for name, value in values.items()}
+        results = {name: float(value) for name, value in values.items()}
     except ValueError:
         pytest.fail(f"unparsed result in {values}\n{output}")
+    return results, waveforms
+
+
+def rising_edges(time, signal, threshold):
+    above = signal > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_states(waveforms):
+    """Levels of cal, az and the code 1 us after every rising clock edge."""
+    names = ("v(clk_a)", "v(cal_a)", "v(az_a)", "v(code)")
+    plot = rawfile.read_plot(waveforms, "time", *names)
+    time = plot.vector("time")
+    clock, cal, az, code = (plot.vector(name) for name in names)
+
+    edges = rising_edges(time, clock, VDD / 2)
+    assert len(edges) > SEARCH_CLOCKS + 10, f"only {len(edges)} clock edges"
+    after = edges + 0.1 * CLOCK_PERIOD
+    states = {
+        "cal": np.interp(after, time, cal) > VDD / 2,
+        "az": np.interp(after, time, az) > VDD / 2,
+        "code": np.rint(np.interp(after, time, code)).astype(int),
+    }
+    az_without_cal = (az > VDD / 2) & (cal < VDD / 2)
+    return states, az_without_cal
 
 
 @pytest.mark.parametrize("offset_mv", OFFSETS_MV)
 def test_cosim_search(offset_mv, tmp_path):
-    result = run_deck(offset_mv, tmp_path)
+    result, _ = run_deck(offset_mv, tmp_path)
     expected = ideal_code(offset_mv)
 
     assert result["code_reset_min"] == pytest.approx(32, abs=0.01)
@@ -103,6 +151,36 @@ def test_cosim_search(offset_mv, tmp_path):
 
     done_clocks = (result["tdone_rise"] - result["tcal_fall"]) / CLOCK_PERIOD
     assert done_clocks == pytest.approx(DONE_DELAY_CLOCKS, abs=0.05)
+
+
+@pytest.mark.parametrize("offset_mv", (0.3, -0.3, 20.6, -25.4))
+def test_cosim_auto_zero(offset_mv, tmp_path):
+    _, waveforms = run_deck(offset_mv, tmp_path)
+    states, az_without_cal = clock_states(waveforms)
+    cal, az, code = states["cal"], states["az"], states["code"]
+
+    assert not az_without_cal.any(), "az is high while cal is low"
+
+    first = int(np.argmax(cal))
+    assert cal[first], "cal never rose"
+    schedule = az[first:first + len(AZ_SCHEDULE)].astype(int).tolist()
+    assert schedule == AZ_SCHEDULE, f"az by clock from the rise of cal: {schedule}"
+    assert not az[first + len(AZ_SCHEDULE):].any(), "az rose after the search"
+
+    # A decision edge sets the next trial bit, or ends cal on the last bit.
+    # Its cmp was sampled SYNC_CLOCKS earlier, and az must have fallen
+    # AZ_LEAD_CLOCKS before that sample, after at most four clocks of float.
+    decisions = [
+        edge for edge in range(first + 1, len(cal))
+        if cal[edge - 1] and (not cal[edge] or code[edge] != code[edge - 1])
+    ]
+    assert len(decisions) == 6, f"decision edges {decisions}"
+    low_clocks = SYNC_CLOCKS + AZ_LEAD_CLOCKS
+    for edge in decisions:
+        assert not az[edge - low_clocks:edge].any(), (
+            f"az high within {low_clocks} clocks of the decision at clock {edge - first}")
+        assert az[edge - low_clocks - 1], (
+            f"x floats longer than {low_clocks} clocks before the decision at clock {edge - first}")
 
 
 def test_rtl_icarus(tmp_path):

@@ -4,11 +4,12 @@
 
 module kurtrim_sar_cosim (
   input  logic [2:0] din,
-  output logic [7:0] dout
+  output logic [8:0] dout
 );
 
   logic [5:0] t;
   logic       cal;
+  logic       az;
   logic       done;
 
   kurtrim_sar sar (
@@ -17,9 +18,10 @@ module kurtrim_sar_cosim (
     .cmp  (din[2]),
     .t    (t),
     .cal  (cal),
+    .az   (az),
     .done (done)
   );
 
-  assign dout = {done, cal, t};
+  assign dout = {az, done, cal, t};
 
 endmodule

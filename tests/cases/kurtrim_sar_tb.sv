@@ -13,7 +13,9 @@ module kurtrim_sar_tb;
   logic       cmp;
   logic [5:0] t;
   logic       cal;
+  logic       az;
   logic       done;
+  logic       settled = 1'b0;
 
   real offset_steps = 0.0;
   int  errors = 0;
@@ -25,20 +27,40 @@ module kurtrim_sar_tb;
     .cmp  (cmp),
     .t    (t),
     .cal  (cal),
+    .az   (az),
     .done (done)
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
 
   // Ideal comparator with the half-step shift
-  assign cmp = (offset_steps + real'(t) - 32.0 - 0.5) > 0.0;
+  // Its answer is inverted while az is high and until just before the second
+  // clock edge after az falls, so a decision on an earlier sample is wrong.
+  always @(az) begin
+    settled = 1'b0;
+    if (!az) begin
+      #(2.0 * PERIOD - 100.0);
+      if (!az) settled = 1'b1;
+    end
+  end
+
+  assign cmp = ((offset_steps + real'(t) - 32.0 - 0.5) > 0.0) ^ !settled;
+
+  // az only with cal
+  always @(az or cal) begin
+    #0;
+    if (watching && az === 1'b1 && cal !== 1'b1) begin
+      $display("az without cal at %0d ns", $time);
+      errors++;
+    end
+  end
 
   // Unknown values
   // Each signal is tested on its own because Icarus 13 misreads
   // $isunknown on a concatenation.
   always @(t or cal or done or posedge clk) begin
-    if (watching && ($isunknown(t) || $isunknown(cal) || $isunknown(done))) begin
-      $display("unknown output at %0d ns: t=%b cal=%b done=%b", $time, t, cal, done);
+    if (watching && ($isunknown(t) || $isunknown(cal) || $isunknown(az) || $isunknown(done))) begin
+      $display("unknown output at %0d ns: t=%b cal=%b az=%b done=%b", $time, t, cal, az, done);
       errors++;
     end
   end
@@ -52,8 +74,8 @@ module kurtrim_sar_tb;
   endfunction
 
   task automatic check_reset(string where);
-    if (t !== 6'b100000 || cal !== 1'b0 || done !== 1'b0) begin
-      $display("%s: t=%b cal=%b done=%b in reset", where, t, cal, done);
+    if (t !== 6'b100000 || cal !== 1'b0 || az !== 1'b0 || done !== 1'b0) begin
+      $display("%s: t=%b cal=%b az=%b done=%b in reset", where, t, cal, az, done);
       errors++;
     end
   endtask

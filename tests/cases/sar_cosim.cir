@@ -20,18 +20,26 @@ bres res 0 V = v(trimmed) - 0.5m * {step_mv}
 * Digital and analog nodes need different names. With a shared name the
 * bridge outputs came out at half the supply.
 ain_bridge [clk_a en_a] [clk en] logic_in
-acmp [res] [cmp] slicer
+acmp [res] [cmp_settled] slicer
 .model logic_in adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
 .model slicer adc_bridge(in_low = 0 in_high = 0)
 
-aout_bridge [t5 t4 t3 t2 t1 t0 cal done]
-+ [t5_a t4_a t3_a t2_a t1_a t0_a cal_a done_a] logic_out
+aout_bridge [t5 t4 t3 t2 t1 t0 cal az done]
++ [t5_a t4_a t3_a t2_a t1_a t0_a cal_a az_a done_a] logic_out
 .model logic_out dac_bridge(out_low = 0 out_high = {vdd})
+
+* Slicer not yet settled
+* cmp is inverted while az is high and until 0.1 us before the second clock
+* edge after az falls, so a decision on an earlier sample gives a wrong code.
+aaz_hold az az_hold az_stretch
+.model az_stretch d_buffer(rise_delay = 1n fall_delay = 19.9u)
+aunsettled [cmp_settled az_hold] cmp unsettled
+.model unsettled d_xor(rise_delay = 1n fall_delay = 1n)
 
 * Search logic
 * Vector bits are listed MSB first, and the library path is taken relative to
 * the working directory, which must be the project root.
-asar [cmp en clk] [done cal t5 t4 t3 t2 t1 t0] search
+asar [cmp en clk] [az done cal t5 t4 t3 t2 t1 t0] search
 .model search d_cosim(simulation = "build/cosim/kurtrim_sar_cosim.so")
 
 .control
@@ -62,6 +70,9 @@ echo "code_hold_min = $&code_hold_min"
 echo "code_hold_max = $&code_hold_max"
 echo "code_final = $&code_final"
 echo "trimmed_final = $&trimmed_final"
+
+* waveforms for the az checks, written where the test says
+write sar_cosim.raw v(clk_a) v(cal_a) v(az_a) v(code)
 .endc
 
 .end
