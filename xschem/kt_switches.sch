@@ -182,25 +182,25 @@ C {devices/lab_pin.sym} 980 100 0 0 {name=gMPSPL lab=slice_on}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=sMPSPL lab=plate}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=dMPSPL lab=vref}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=bMPSPL lab=vdd}
-T {Cs 1 pF: kT/C 64 uV, and 30 pA of leakage moves x 1.2 mV in 40 us} 1100 -20 0 0 0.2 0.2 {}
+T {Cs 1 pF, one 22.4 um unit: kT/C 64 uV, and 30 pA on x moves it 1.2 mV in 40 us} 1100 -20 0 0 0.2 0.2 {}
 T {top plate on x} 1100 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=CS W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l1 lab=x}
 C {devices/lab_pin.sym} 1100 130 0 0 {name=l2 lab=plate}
-T {nothing but NMOS touches x: an off PMOS leaks nanoamperes at 85 C} 1200 40 0 0 0.2 0.2 {}
-T {S_az 0.42 / 0.15, the smallest channel: its charge moves x about 0.3 mV} 1200 60 0 0 0.2 0.2 {}
+T {nothing but NMOS touches x: an off PMOS leaks nanoamperes at 85 C} 1200 20 0 0 0.2 0.2 {}
+T {S_az 0.42 / 0.15, the smallest NMOS: the least charge on x when it opens} 1200 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MNAZ L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=gMNAZ lab=az_on}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=dMNAZ lab=x}
 C {devices/lab_pin.sym} 1220 180 0 0 {name=sMNAZ lab=slice_y}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=bMNAZ lab=vss}
-T {S_x 0.42 / 1: it opens under az, so its charge is harmless; long for less leakage} 1200 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=MNX L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 250 0 0 {name=gMNX lab=cal_b}
-C {devices/lab_pin.sym} 1320 220 0 0 {name=dMNX lab=x}
-C {devices/lab_pin.sym} 1320 280 0 0 {name=sMNX lab=vss}
-C {devices/lab_pin.sym} 1320 250 0 0 {name=bMNX lab=vss}
-T {slicer inverter: strong lvt NMOS, long weak lvt PMOS, rests near 0.5 V with a gain near 80} 200 220 0 0 0.2 0.2 {}
+T {S_x 0.42 / 1: it opens while S_az holds x, so its charge does not matter, and the long channel leaks less in the float} 1200 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 150 0 0 {name=MNX L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1330 150 0 0 {name=gMNX lab=cal_b}
+C {devices/lab_pin.sym} 1370 120 0 0 {name=dMNX lab=x}
+C {devices/lab_pin.sym} 1370 180 0 0 {name=sMNX lab=vss}
+C {devices/lab_pin.sym} 1370 150 0 0 {name=bMNX lab=vss}
+T {slicer inverter: strong lvt NMOS, long weak lvt PMOS, rests near 0.5 V where S_az passes} 200 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MNSL L=1 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 400 0 0 {name=gMNSL lab=x}
 C {devices/lab_pin.sym} 220 370 0 0 {name=dMNSL lab=slice_y}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 180 300 0 0 {name=gMPSL lab=x}
 C {devices/lab_pin.sym} 220 270 0 0 {name=sMPSL lab=vdd}
 C {devices/lab_pin.sym} 220 330 0 0 {name=dMPSL lab=slice_y}
 C {devices/lab_pin.sym} 220 300 0 0 {name=bMPSL lab=vdd}
-T {replica: trips where the slicer rests, so the chain needs no offset of its own} 200 480 0 0 0.2 0.2 {}
+T {replica of the slicer inverter: it trips where the slicer rests, so the stages after it add almost no offset} 200 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MNRP L=1 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 400 0 0 {name=gMNRP lab=slice_y}
 C {devices/lab_pin.sym} 420 370 0 0 {name=dMNRP lab=replica_y}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=gMPRP lab=slice_y}
 C {devices/lab_pin.sym} 420 270 0 0 {name=sMPRP lab=vdd}
 C {devices/lab_pin.sym} 420 330 0 0 {name=dMPRP lab=replica_y}
 C {devices/lab_pin.sym} 420 300 0 0 {name=bMPRP lab=vdd}
-T {long channels hold these two to a few uA while az leaves replica_y mid-rail} 600 220 0 0 0.2 0.2 {}
+T {long channels hold these two to a few uA while az leaves replica_y mid-rail: the cell draws under 5 uA in az} 600 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNLM L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 400 0 0 {name=gMNLM lab=replica_y}
 C {devices/lab_pin.sym} 620 370 0 0 {name=dMNLM lab=limit_y}
