@@ -27,7 +27,8 @@ module kurtrim_sar #(
   localparam logic [COUNT_WIDTH-1:0] BIT_WINDOW = COUNT_WIDTH'(DECIDE - 1);
   localparam logic [5:0] MIDSCALE = 6'b100000;
 
-  // az is high while count is in one of these ranges
+  // Lowest counts with az high, in the settling part of the first window and
+  // in each bit window, as count runs down
   localparam logic [COUNT_WIDTH-1:0] SETTLE_AZ_END = COUNT_WIDTH'(DECIDE + 2);
   localparam logic [COUNT_WIDTH-1:0] BIT_AZ_END = COUNT_WIDTH'(DECIDE - 2);
 
