@@ -19,8 +19,8 @@ xswitches vdd 0 cal az pd inn vref fb out cmp kt_switches
 
 .control
 set num_threads=1
-save v(en) v(cal) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
+save v(en) v(cal) v(az) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
 tran 100n 820u
-write system.raw v(en) v(cal) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
+write system.raw v(en) v(cal) v(az) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
 .endc
 .end
