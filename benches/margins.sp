@@ -1,43 +1,63 @@
-kurtrim margins: slicer trip point, open-loop gain at the trip point and tail headroom
+kurtrim margins: open-loop gain with out at vref and the headroom of every signal-path PMOS
 .include $ROOT/spice/kt_core.spice
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/amplify_inputs.sp
 
-* calibration setting: half-step unit into b, feedback network hanging on out
+* calibration setting: loop open, inputs shorted, half-step unit into b
 vcal_high cal 0 {vdd}
 xbias vdd 0 ibias en vbp vbdac kt_bias
 xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb kt_core
 cload out 0 10p
 vinn inn 0 0.5
 
-* slicer alone, driven through S_slice as in calibration
-xswitches vdd 0 cal az pd_open slicer_inn vref fb_open slicer_in cmp kt_switches
-vslicer slicer_in 0 0.5
-rpd_open pd_open vref 1meg
-rfb_open fb_open slicer_inn 1meg
-vslicer_inn slicer_inn 0 0.5
-
 .control
 set num_threads=1
+
+* coarse sweep over the whole trim range, so that a large untrimmed offset still lands inside
 op
-let tail1 = v(vdd) - v(xcore.xstage1.tail)
-let tail2 = v(vdd) - v(xcore.xstage2.tail)
-let mirror = v(vbp)
-echo "tail1_vsd_v = $&tail1"
-echo "tail2_vsd_v = $&tail2"
-echo "vbp_headroom_v = $&mirror"
-let halfsupply = v(vdd) / 2
-set half = $&halfsupply
+let low = v(vref) - 0.035
+let high = v(vref) + 0.035
+set reference = $&v(vref)
+set low = $&low
+set high = $&high
+dc vinn $low $high 100u
+meas dc coarse when v(out) = v(vref)
 
-dc vslicer 0.2 0.9 1m
-meas dc trip when v(xswitches.sliced) = $half
-echo "slicer_trip_v = $&trip"
-set trip_point = $&trip
+* fine sweep around the crossing for the slope
+let low = coarse - 0.3m
+let high = coarse + 0.3m
+set low = $&low
+set high = $&high
+dc vinn $low $high 2u
+meas dc crossing when v(out) = v(vref)
+let gain = abs(deriv(v(out)))
+meas dc a0 find gain when v(out) = v(vref)
+let a0_db = 20 * log10(a0)
+let offset_mv = 1000 * (crossing - $reference)
+set crossing = $&crossing
+echo "a0_vref_db = $&a0_db"
+echo "vos_open_loop_mv = $&offset_mv"
 
-dc vinn 0.495 0.505 10u
-let gain = -deriv(v(out))
-meas dc gain_at_trip find gain when v(out) = $trip_point
-let a0_db = 20 * log10(gain_at_trip)
-echo "a0_trip_db = $&a0_db"
+* operating point with out at vref
+alter vinn dc = $crossing
+op
+let out_error = v(out) - v(vref)
+echo "out_error_v = $&out_error"
+
+let tail1_vsd = v(vdd) - v(xcore.xstage1.tail)
+let pair_a = v(xcore.xstage1.tail) - v(xcore.a) - @m.xcore.xstage1.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair_b = v(xcore.xstage1.tail) - v(xcore.b) - @m.xcore.xstage1.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair1_sat = pair_a
+if pair_b < pair_a
+  let pair1_sat = pair_b
+end
+let tail2_vsd = v(vdd) - v(xcore.xstage2.tail)
+let mirror_sat = v(xcore.xstage2.tail) - v(xcore.xstage2.mirror) - @m.xcore.xstage2.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let out_sat = v(xcore.xstage2.tail) - v(out) - @m.xcore.xstage2.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "tail1_vsd_v = $&tail1_vsd"
+echo "pair1_sat_v = $&pair1_sat"
+echo "tail2_vsd_v = $&tail2_vsd"
+echo "stage2_mirror_sat_v = $&mirror_sat"
+echo "stage2_out_sat_v = $&out_sat"
 .endc
 .end

@@ -61,24 +61,24 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=l33 lab=vbp}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l35 lab=vbp}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=l36 lab=vdd}
-T {vbdac branch, 2.5 uA into 16 DAC units in parallel} 800 -120 0 0 0.2 0.2 {}
+T {vbdac branch, 2.5 uA into 23 DAC units in parallel, so Iu is about 112 nA} 800 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN8 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l37 lab=ibias}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l38 lab=vbdac}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l40 lab=vss}
-T {16 DAC units in parallel: three 40 / 20 segments of 16 fingers, each finger a 2.5 / 20 unit segment} 800 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MP1 L=20 W=40 nf=16 model=pfet_01v8 spiceprefix=X}
+T {23 DAC units in parallel: three 57.5 / 20 segments of 23 fingers, each finger a 2.5 / 20 unit segment} 800 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MP1 L=20 W=57.5 nf=23 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l41 lab=vbdac}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l43 lab=vbdac_0}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP5 L=20 W=40 nf=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP5 L=20 W=57.5 nf=23 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l71 lab=vbdac}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l72 lab=vbdac_0}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l73 lab=vbdac_1}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP6 L=20 W=40 nf=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP6 L=20 W=57.5 nf=23 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l75 lab=vbdac}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l76 lab=vbdac_1}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l77 lab=vbdac}
