@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-UNIT_W = 2.5
+UNIT_W = 4
 UNIT_L = 20
 UNIT_SEGMENTS = 3
 SWITCH_W = 1
@@ -54,7 +54,7 @@ def main():
         lines.append(f"C {{devices/iopin.sym}} -300 {-500 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
     text(0, -420, f"units of {UNIT_SEGMENTS} x {UNIT_W} / {UNIT_L} in series, from the offset budget: "
-                  "sigma(DNL) near 0.02 step at midscale, Iu about 0.16 uA")
+                  "sigma(DNL) near 0.025 step at midscale, Iu about 0.11 uA")
     text(0, -400, "the kit bins pfet_01v8 only up to L = 20, so a long unit is a stack; "
                   "repeated instances, never m=, so every unit draws its own mismatch")
     column = 0

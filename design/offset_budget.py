@@ -80,9 +80,12 @@ MIRROR_SIGMA_MAX = 0.01
 
 # least Vsd left to the tails and to the sink under vbdac at slow_cold
 HEADROOM_MIN = 0.2
+# the sink under vbdac keeps 0.1 V more, as the signal-path devices do at the crossings
+SINK_HEADROOM_MIN = 0.3
 
-# residual after trim at fast_hot, summed at worst case against the offset_after_trim limit
-SLICER_RESIDUAL = 0.16e-3
+# residual after trim at fast_hot, summed at worst case against the offset_after_trim limit;
+# the auto-zeroed slicer leaves its own error over A0 (10 mV at x over 40 dB)
+SLICER_RESIDUAL = 0.10e-3
 SWITCH_RESIDUAL = 0.10e-3
 DNL_SIGMAS = 3
 RESIDUAL_LIMIT = 1.0e-3
@@ -90,40 +93,45 @@ RESIDUAL_LIMIT = 1.0e-3
 # stage 1
 TAIL1 = 40e-6
 INPUT_LEVEL = 0.5
-# 20 kOhm rather than 17 kOhm lifts the stage-1 common mode to about 0.5 V, so the
-# stage-2 pair keeps its gain with out at the trip point at fast_hot.
-RL_TARGET = 20e3
-PAIR_LENGTH = 0.5
+# RL sets a and b, and with them the stage-2 source. 15 kOhm puts a and b near 0.37 V,
+# which keeps the stage-2 tail 0.3 V at sf 1.62 V -20 C and both stage-2 devices
+# saturated at fs 1.98 V 85 C (margins bench at the crossings).
+RL_TARGET = 15e3
+RL_AREA_MIN = 50.0
+# L = 1.5 puts the pair in moderate inversion, so its Vsg stays near 0.3 V at 85 C
+# and the pair keeps its Vsd with resistors high.
+PAIR_LENGTH = 1.5
 PAIR_FINGER_WIDTH = 10.0
 PAIR_FINGERS = {
-    "pfet_01v8": range(6, 21, 2),
-    "pfet_01v8_lvt": range(20, 51, 2),
+    "pfet_01v8": range(2, 13, 2),
+    "pfet_01v8_lvt": range(6, 21, 2),
 }
 FLAVOURS = tuple(PAIR_FINGERS)
 
-# load resistor probes
-RL_WIDTHS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
+# load resistor probes, in the widths that res_high_po can be drawn in
+RL_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 RL_PROBE_LENGTHS = (20.0, 60.0)
 RL_PROBE_CURRENT = 10e-6
 # probe loads near RL_TARGET, since they set the stage-2 gate level
-RL_REFERENCE = (1.5, 90.0)
+RL_REFERENCE = (1.41, 64.0)
 
-# stage 2: lvt pair for headroom, since its gates sit at the load level near 0.45 V
+# stage 2: lvt pair with its well on vdd, lvt mirror in weak inversion
 TAIL2 = 50e-6
 STAGE2_FLAVOUR = "pfet_01v8_lvt"
-STAGE2_PAIR_LENGTH = 4.0
-# The stage-2 sizes are set by the open-loop gain with out at the trip point
-# (margins bench), not by matching. The budget only checks them.
-STAGE2_PAIR_WIDTHS = (200.0,)
+STAGE2_MIRROR_DEVICE = "nfet_01v8_lvt"
+STAGE2_PAIR_LENGTH = 6.0
+# The stage-2 sizes are set by the headroom at the crossings (margins bench),
+# not by matching. The budget only checks them.
+STAGE2_PAIR_WIDTHS = (300.0,)
 STAGE2_MIRROR_LENGTH = 8.0
-STAGE2_MIRROR_WIDTHS = (32.0, 48.0, 64.0, 96.0)
+STAGE2_MIRROR_WIDTHS = (100.0,)
 
 # trim DAC: 63 binary units plus the half-step unit, 32 units on each side at the
 # untrimmed code during calibration
-# kt_bias sinks one of its four 2.5 uA NMOS units from the 16 reference units,
-# so every unit carries 10 uA / 4 / 16. The slow_cold step sets the least Iu.
+# kt_bias sinks one of its four 2.5 uA NMOS units from the 23 reference units,
+# so every unit carries 10 uA / 4 / 23. The slow_cold step sets the least Iu.
 REFERENCE_SINK = 10e-6 / 4
-REFERENCE_UNITS = 16
+REFERENCE_UNITS = 23
 IU = REFERENCE_SINK / REFERENCE_UNITS
 DAC_BIT_UNITS = 63
 DAC_UNITS = 64
@@ -159,10 +167,10 @@ class MismatchSet:
 # 800 transistors and 400 resistors on the shared machine), so most samples go to the
 # stage-1 pair, whose term dominates the total.
 MISMATCH_SETS = (
-    MismatchSet("pair_pfet_01v8", "pfet_01v8", 180.0, PAIR_LENGTH, 18, 1e-6, 1e-3, 50),
-    MismatchSet("pair_pfet_01v8_lvt", "pfet_01v8_lvt", 360.0, PAIR_LENGTH, 36, 1e-6, 2e-3, 160),
-    MismatchSet("stage2_pair", STAGE2_FLAVOUR, 40.0, STAGE2_PAIR_LENGTH, 1, 0.5e-6, 100e-6, 60),
-    MismatchSet("stage2_mirror", "nfet_01v8", 48.0, STAGE2_MIRROR_LENGTH, 1, 0.5e-6, 100e-6, 50),
+    MismatchSet("pair_pfet_01v8", "pfet_01v8", 60.0, PAIR_LENGTH, 6, 1e-6, 1e-3, 50),
+    MismatchSet("pair_pfet_01v8_lvt", "pfet_01v8_lvt", 120.0, PAIR_LENGTH, 12, 1e-6, 1e-3, 160),
+    MismatchSet("stage2_pair", STAGE2_FLAVOUR, 300.0, STAGE2_PAIR_LENGTH, 30, 0.5e-6, 100e-6, 60),
+    MismatchSet("stage2_mirror", STAGE2_MIRROR_DEVICE, 100.0, STAGE2_MIRROR_LENGTH, 10, 0.5e-6, 100e-6, 50),
     MismatchSet("dac_unit", "pfet_01v8", 2.5, DAC_SEGMENT_LENGTH, 1, 5e-9, 1e-6, 80),
 )
 MISMATCH_VDD = 1.8
@@ -471,12 +479,13 @@ def probe_deck(library_lines, corner):
             tag = f"{pair_index}_{mirror_index}"
             lines += [
                 f"ih{tag} vdd h{tag} {TAIL2 / 2}",
-                f"xq{tag} o{tag} lev h{tag} h{tag} sky130_fd_pr__{STAGE2_FLAVOUR} "
-                f"w={pair_width} l={STAGE2_PAIR_LENGTH}",
-                f"xn{tag} o{tag} o{tag} 0 0 sky130_fd_pr__nfet_01v8 w={mirror_width} l={STAGE2_MIRROR_LENGTH}",
+                f"xq{tag} o{tag} lev h{tag} vdd sky130_fd_pr__{STAGE2_FLAVOUR} "
+                f"w={pair_width} l={STAGE2_PAIR_LENGTH} nf={stage2_fingers(pair_width)}",
+                f"xn{tag} o{tag} o{tag} 0 0 sky130_fd_pr__{STAGE2_MIRROR_DEVICE} "
+                f"w={mirror_width} l={STAGE2_MIRROR_LENGTH} nf={stage2_fingers(mirror_width)}",
             ]
             saves += [f"{device('xq' + tag, STAGE2_FLAVOUR)}[{item}]" for item in ("gm", "vdsat")]
-            saves.append(f"{device('xn' + tag, 'nfet_01v8')}[gm]")
+            saves.append(f"{device('xn' + tag, STAGE2_MIRROR_DEVICE)}[gm]")
 
     # DAC unit stacks, diode-connected, swept in current
     lines.append("vdac dacctl 0 1")
@@ -492,6 +501,11 @@ def probe_deck(library_lines, corner):
     start, stop, step = DAC_SWEEP
     lines += [".control", "op", "write probe_op.raw", f"dc vdac {start} {stop} {step}", "write probe_dc.raw", ".endc"]
     return lines
+
+
+def stage2_fingers(width):
+    """Fingers of 10 um, as drawn in kt_stage2."""
+    return max(1, round(width / 10))
 
 
 def dac_stack(prefix, segments, width, gate, source, drain):
@@ -545,7 +559,7 @@ def read_probes(plots, corner):
             source = value(operating, f"h{tag}")
             stage2[(pair_width, mirror_width)] = {
                 "gm_pair": value(operating, f"{device('xq' + tag, STAGE2_FLAVOUR)}[gm]"),
-                "gm_mirror": value(operating, f"{device('xn' + tag, 'nfet_01v8')}[gm]"),
+                "gm_mirror": value(operating, f"{device('xn' + tag, STAGE2_MIRROR_DEVICE)}[gm]"),
                 "headroom": corner.vdd - source,
                 "pair_vsd": source - value(operating, f"o{tag}"),
                 "pair_vdsat": abs(value(operating, f"v({device('xq' + tag, STAGE2_FLAVOUR)}[vdsat])")),
@@ -629,14 +643,14 @@ def resistor_sigma(load, fit, width, length):
 
 
 def size_loads(coefficients, probes, pair_ops, load_current):
-    """Narrowest probed RL width whose strip, long enough for RL_TARGET at tt, meets the resistor term."""
+    """Narrowest drawable RL width whose strip, long enough for RL_TARGET at tt, meets the resistor term and area."""
     load = coefficients["load"]
     for width in RL_WIDTHS:
         fit = probes["tt"]["resistors"][width]
         length = snap_near((RL_TARGET - fit["head"] - fit["body_offset"]) / fit["body_slope"])
         terms = [load_current[name] / pair_ops[name]["gm"]
                  * resistor_sigma(load, probes[name]["resistors"][width], width, length) for name in probes]
-        if max(terms) <= TARGETS["load_resistors"]:
+        if max(terms) <= TARGETS["load_resistors"] and width * length >= RL_AREA_MIN:
             break
     else:
         raise SimulationError("no probed RL width meets the resistor term")
@@ -716,13 +730,13 @@ def size_dac(coefficients, probes, current):
             sigmas = [unit_sigma(coefficient, dac_point(probes[name]["dac"][(segments, width)], current)[1], area)
                       for name in probes]
             vsg_slow, _ = dac_point(probes[SLOW]["dac"][(segments, width)], current)
-            if math.sqrt(DAC_BIT_UNITS) * max(sigmas) > DNL_SIGMA_MAX or vdd_slow - vsg_slow < HEADROOM_MIN:
+            if math.sqrt(DAC_BIT_UNITS) * max(sigmas) > DNL_SIGMA_MAX or vdd_slow - vsg_slow < SINK_HEADROOM_MIN:
                 continue
             if best is None or area < best["area"]:
                 best = {"segments": segments, "width": width, "length": DAC_SEGMENT_LENGTH, "area": area,
                         "unit_sigma": max(sigmas)}
     if best is None:
-        raise SimulationError(f"no probed DAC unit meets the DNL target with vbdac above {HEADROOM_MIN} V at {SLOW}")
+        raise SimulationError(f"no probed DAC unit meets the DNL target with vbdac above {SINK_HEADROOM_MIN} V at {SLOW}")
 
     # reference units so that the mirror matches to MIRROR_SIGMA_MAX
     sigma, area = best["unit_sigma"], best["area"]
@@ -757,10 +771,14 @@ def final_deck(library_lines, corner, design):
     (pair_width, pair_length), (mirror_width, mirror_length) = stage2["pair"], stage2["mirror"]
     lines += [
         f"it2 vdd tail2 {TAIL2}",
-        f"xq1 o1 a tail2 tail2 sky130_fd_pr__{STAGE2_FLAVOUR} w={pair_width} l={pair_length}",
-        f"xq2 o2 b tail2 tail2 sky130_fd_pr__{STAGE2_FLAVOUR} w={pair_width} l={pair_length}",
-        f"xm3 o1 o1 0 0 sky130_fd_pr__nfet_01v8 w={mirror_width} l={mirror_length}",
-        f"xm4 o2 o1 0 0 sky130_fd_pr__nfet_01v8 w={mirror_width} l={mirror_length}",
+        f"xq1 o1 a tail2 vdd sky130_fd_pr__{STAGE2_FLAVOUR} w={pair_width} l={pair_length} "
+        f"nf={stage2_fingers(pair_width)}",
+        f"xq2 o2 b tail2 vdd sky130_fd_pr__{STAGE2_FLAVOUR} w={pair_width} l={pair_length} "
+        f"nf={stage2_fingers(pair_width)}",
+        f"xm3 o1 o1 0 0 sky130_fd_pr__{STAGE2_MIRROR_DEVICE} w={mirror_width} l={mirror_length} "
+        f"nf={stage2_fingers(mirror_width)}",
+        f"xm4 o2 o1 0 0 sky130_fd_pr__{STAGE2_MIRROR_DEVICE} w={mirror_width} l={mirror_length} "
+        f"nf={stage2_fingers(mirror_width)}",
     ]
 
     # DAC reference and one unit, its drain held at the level of a
@@ -773,7 +791,7 @@ def final_deck(library_lines, corner, design):
     saves = [f"{device(name, flavour)}[{item}]" for name in ("xma", "xmb") for item in ("gm", "id")]
     saves += [f"{device(name, STAGE2_FLAVOUR)}[gm]" for name in ("xq1", "xq2")]
     saves += [f"{device('xma', flavour)}[vdsat]", f"{device('xq1', STAGE2_FLAVOUR)}[vdsat]"]
-    saves += [f"{device('xm3', 'nfet_01v8')}[gm]"]
+    saves += [f"{device('xm3', STAGE2_MIRROR_DEVICE)}[gm]"]
     lines.append(".save " + " ".join(saves))
     lines.append(".save all")
     lines += [".control", "op", "write final_op.raw",
@@ -793,7 +811,7 @@ def read_final(plots, corner, design):
     tail = value(operating, "tail")
 
     gm2 = np.mean([value(operating, f"{device(name, STAGE2_FLAVOUR)}[gm]") for name in ("xq1", "xq2")])
-    gm3 = value(operating, f"{device('xm3', 'nfet_01v8')}[gm]")
+    gm3 = value(operating, f"{device('xm3', STAGE2_MIRROR_DEVICE)}[gm]")
 
     sweep_curve = {"current": sweep.scale / design["dac"]["reference_units"],
                    "vsg": corner.vdd - vector(sweep, "vbdac")}
@@ -903,7 +921,7 @@ def checks(rows, steps, residual, final, flavour):
     headroom = final[SLOW]["tail2_headroom"]
     check(f"stage-2 tail Vsd at {SLOW} >= {HEADROOM_MIN} V", headroom >= HEADROOM_MIN, f"{headroom:.3f} V")
     level = final[SLOW]["vbdac"]
-    check(f"vbdac at {SLOW} >= {HEADROOM_MIN} V", level >= HEADROOM_MIN, f"{level:.3f} V")
+    check(f"vbdac at {SLOW} >= {SINK_HEADROOM_MIN} V", level >= SINK_HEADROOM_MIN, f"{level:.3f} V")
     return results
 
 
@@ -1067,10 +1085,10 @@ def size_rows(design):
          "build": "one strip", "count": 2, "area": loads["width"] * loads["length"],
          "required_area": loads["required_area"]},
         {"block": "stage-2 pair", "device": STAGE2_FLAVOUR, "width": pair_width, "length": pair_length,
-         "build": "nf=1", "count": 2, "area": pair_width * pair_length,
+         "build": f"nf={stage2_fingers(pair_width)}", "count": 2, "area": pair_width * pair_length,
          "required_area": stage2["pair_required_area"]},
-        {"block": "stage-2 mirror", "device": "nfet_01v8", "width": mirror_width, "length": mirror_length,
-         "build": "nf=1", "count": 2, "area": mirror_width * mirror_length,
+        {"block": "stage-2 mirror", "device": STAGE2_MIRROR_DEVICE, "width": mirror_width, "length": mirror_length,
+         "build": f"nf={stage2_fingers(mirror_width)}", "count": 2, "area": mirror_width * mirror_length,
          "required_area": stage2["mirror_required_area"]},
         {"block": "DAC unit", "device": "pfet_01v8", "width": dac["width"], "length": dac["length"],
          "build": f"{dac['segments']} in series", "count": f"{DAC_UNITS} (63 + half-step)",

@@ -13,44 +13,44 @@ C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=en}
 C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vbdac}
 T {reference diode, 4 units of 2.5 uA} 0 -120 0 0 0.2 0.2 {}
-T {L = 4 keeps the 1:1 and 4:1 ratios to about 1%} 0 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {8 / 8 units: the area keeps the mirror ratios well inside 1% and the flicker of the DAC reference low} 0 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN1 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN1 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l5 lab=ibias}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN2 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN2 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l9 lab=ibias}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l10 lab=ibias}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN3 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN3 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l13 lab=ibias}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l14 lab=ibias}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
 T {vbp branch, 10 uA} 400 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN4 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN4 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l17 lab=ibias}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MN5 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MN5 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l21 lab=ibias}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN6 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN6 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l25 lab=ibias}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l26 lab=vbp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN7 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN7 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l29 lab=ibias}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l31 lab=vss}
@@ -62,26 +62,26 @@ C {devices/lab_pin.sym} 520 -230 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l35 lab=vbp}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=l36 lab=vdd}
 T {vbdac branch, 2.5 uA into 23 DAC units in parallel, so Iu is about 112 nA} 800 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN8 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN8 L=8 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l37 lab=ibias}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l38 lab=vbdac}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l38 lab=vbdac_ref}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l40 lab=vss}
-T {23 DAC units in parallel: three 57.5 / 20 segments of 23 fingers, each finger a 2.5 / 20 unit segment} 800 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MP1 L=20 W=57.5 nf=23 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l41 lab=vbdac}
+T {23 DAC units in parallel: three 92 / 20 segments of 23 fingers, each finger a 4 / 20 unit segment} 800 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MP1 L=20 W=92 nf=23 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l41 lab=vbdac_ref}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l43 lab=vbdac_0}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP5 L=20 W=57.5 nf=23 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l71 lab=vbdac}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP5 L=20 W=92 nf=23 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l71 lab=vbdac_ref}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l72 lab=vbdac_0}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l73 lab=vbdac_1}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP6 L=20 W=57.5 nf=23 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l75 lab=vbdac}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP6 L=20 W=92 nf=23 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l75 lab=vbdac_ref}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l76 lab=vbdac_1}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l77 lab=vbdac}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l77 lab=vbdac_ref}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l78 lab=vdd}
 T {enable: en_b drives the parking switches} 0 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP2 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -120,3 +120,21 @@ C {devices/lab_pin.sym} 900 380 0 0 {name=l68 lab=vss}
 C {devices/capa.sym} 1000 350 0 0 {name=Cwire_ibias value=20f}
 C {devices/lab_pin.sym} 1000 320 0 0 {name=l69 lab=ibias}
 C {devices/lab_pin.sym} 1000 380 0 0 {name=l70 lab=vss}
+T {vbdac filter: about 370 kOhm into the 50 pF of the DAC unit gates, a corner near 8 kHz. Away from code 100000 the} 800 -620 0 0 0.2 0.2 {}
+T {reference noise reaches a and b unbalanced, so it is filtered. The 20 us time constant settles well inside the wait before the search} 800 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=RFILT0 W=0.69 L=195 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 -430 0 0 {name=lf0 lab=vbdac_ref}
+C {devices/lab_pin.sym} 1000 -370 0 0 {name=lf1 lab=vbdac_f0}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=lf2 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 -400 0 0 {name=RFILT1 W=0.69 L=195 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -430 0 0 {name=lf3 lab=vbdac_f0}
+C {devices/lab_pin.sym} 1100 -370 0 0 {name=lf4 lab=vbdac_f1}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=lf5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=RFILT2 W=0.69 L=195 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -430 0 0 {name=lf6 lab=vbdac_f1}
+C {devices/lab_pin.sym} 1200 -370 0 0 {name=lf7 lab=vbdac_f2}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=lf8 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 -400 0 0 {name=RFILT3 W=0.69 L=195 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -430 0 0 {name=lf9 lab=vbdac_f2}
+C {devices/lab_pin.sym} 1300 -370 0 0 {name=lf10 lab=vbdac}
+C {devices/lab_pin.sym} 1280 -400 0 0 {name=lf11 lab=vss}

@@ -34,23 +34,23 @@ C {devices/lab_pin.sym} 320 -230 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l16 lab=vdd}
 T {lvt pair: pfet_01v8 needs about 1.1 V of Vsg and leaves no tail headroom at 1.62 V} 0 -100 0 0 0.2 0.2 {}
-T {120 / 1.5 in moderate inversion: Vsg stays near 0.3 V at 85 C, so the pair keeps its Vsd with resistors high; W*L 180 um2 for the Vth match, well tied to the tail} 0 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINN L=1.5 W=120 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+T {100 / 1.5 in moderate inversion: Vsg stays near 0.35 V at 85 C, so the pair keeps its Vsd with resistors high; W*L 150 um2 from the offset budget for the Vth match, well tied to the tail} 0 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINN L=1.5 W=100 nf=10 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l17 lab=inn}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=a}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l20 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MINP L=1.5 W=120 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MINP L=1.5 W=100 nf=10 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l23 lab=b}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l24 lab=tail}
-T {RL 15 kOhm, 1.41 / 64: a and b near 0.37 V, low enough for the stage-2 tail at sf 1.62 V -20 C} 0 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RA W=1.41 L=64 model=res_high_po spiceprefix=X mult=1}
+T {RL 15 kOhm, 2.85 / 130.5 from the offset budget: a and b near 0.36 V, low enough for the stage-2 tail at sf 1.62 V -20 C} 0 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RA W=2.85 L=130.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l25 lab=a}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB W=1.41 L=64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB W=2.85 L=130.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l31 lab=b}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=vss}
