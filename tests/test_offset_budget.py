@@ -170,3 +170,30 @@ def test_failed_simulation_fails(tmp_path):
     kept = re.search(r"decks and logs kept in (\S+)", result.stderr)
     if kept:
         shutil.rmtree(kept.group(1), ignore_errors=True)
+
+
+def schematic_sizes(cell, name):
+    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    match = re.search(rf"\{{name={name} ([^}}]*)\}}", text)
+    assert match, f"no {name} in {cell}.sch"
+    fields = dict(item.split("=", 1) for item in match.group(1).split())
+    return float(fields["W"]), float(fields["L"]), fields["model"]
+
+
+def test_schematics_carry_the_budget_sizes(budget):
+    _, figures = budget
+    sizes = {size["block"]: size for size in figures["sizes"]}
+    cells = {"stage-1 pair": ("kt_stage1", "MINN"), "RL": ("kt_stage1", "RA"),
+             "stage-2 pair": ("kt_stage2", "MA"), "stage-2 mirror": ("kt_stage2", "MNA")}
+    for block, (cell, name) in cells.items():
+        width, length, model = schematic_sizes(cell, name)
+        assert (width, length) == (sizes[block]["width"], sizes[block]["length"]), block
+        assert model == sizes[block]["device"], block
+
+    generator = (ROOT / "design" / "gen_trimdac.py").read_text()
+    unit = {key: float(re.search(rf"^{key} = ({NUMBER})$", generator, re.MULTILINE).group(1))
+            for key in ("UNIT_W", "UNIT_L", "UNIT_SEGMENTS")}
+    dac = figures["design"]["dac"]
+    assert (unit["UNIT_W"], unit["UNIT_L"], unit["UNIT_SEGMENTS"]) == (dac["width"], dac["length"], dac["segments"])
+    width, length, _ = schematic_sizes("kt_bias", "MP1")
+    assert width == pytest.approx(dac["reference_units"] * dac["width"]) and length == dac["length"]
