@@ -120,8 +120,8 @@ C {devices/lab_pin.sym} 900 380 0 0 {name=l68 lab=vss}
 C {devices/capa.sym} 1000 350 0 0 {name=Cwire_ibias value=20f}
 C {devices/lab_pin.sym} 1000 320 0 0 {name=l69 lab=ibias}
 C {devices/lab_pin.sym} 1000 380 0 0 {name=l70 lab=vss}
-T {vbdac filter: about 370 kOhm into the 50 pF of the DAC unit gates, a corner near 8 kHz. Away from code 100000 the} 800 -620 0 0 0.2 0.2 {}
-T {reference noise reaches a and b unbalanced, so it is filtered. The 20 us time constant settles well inside the wait before the search} 800 -600 0 0 0.2 0.2 {}
+T {vbdac filter: 370 kOhm into the 90 pF of the DAC unit gates, a corner near 5 kHz. Away from code 100000 the} 800 -620 0 0 0.2 0.2 {}
+T {reference noise reaches a and b unbalanced, so it is filtered. The 33 us time constant has settled by the first decision, 200 us after en} 800 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=RFILT0 W=0.69 L=195 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=lf0 lab=vbdac_ref}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=lf1 lab=vbdac_f0}
