@@ -23,7 +23,9 @@ set high = $&high
 dc vinn $low $high 100u
 meas dc coarse when v(out) = v(vref)
 
-* fine sweep around the crossing for the slope
+* fine sweep around the crossing for the slope. The old limits are dropped first,
+* so that a failed meas stops the run here rather than sweeping the whole range.
+unset low high
 let low = coarse - 0.3m
 let high = coarse + 0.3m
 set low = $&low
