@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l25 lab=b}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l26 lab=tail}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l27 lab=out}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l28 lab=vdd}
-T {lvt mirror, 100 / 8 in weak inversion: its diode sits below out at 0.5 V, so the a-side device has the same headroom as the out side} 0 120 0 0 0.2 0.2 {}
+T {lvt mirror, 100 / 8 in weak inversion: its diode sits near out at 0.5 V, so the a-side device keeps about the headroom of the out side} 0 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNA L=8 W=100 nf=10 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l29 lab=mirror}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l30 lab=mirror}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=mirror}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l34 lab=out}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l36 lab=vss}
-T {Cc 8 pF as nine 21 x 21 MIM units (at most 30 um a side)} 400 100 0 0 0.2 0.2 {}
+T {Cc 8 pF as nine 21 x 21 MIM units: GBW = gm1 / (2 pi Cc) near 5 MHz} 400 100 0 0 0.2 0.2 {}
 T {Rz near 1/gm2 moves the right-half-plane zero out} 400 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CC0 W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 0 {name=lc0 lab=out}
