@@ -93,12 +93,12 @@ RESIDUAL_LIMIT = 1.0e-3
 # stage 1
 TAIL1 = 40e-6
 INPUT_LEVEL = 0.5
-# RL sets a and b, and with them the stage-2 source. 15 kOhm puts a and b near 0.37 V,
+# RL sets a and b, and with them the stage-2 source. 15 kOhm puts a and b near 0.36 V,
 # which keeps the stage-2 tail 0.3 V at sf 1.62 V -20 C and both stage-2 devices
 # saturated at fs 1.98 V 85 C (margins bench at the crossings).
 RL_TARGET = 15e3
 RL_AREA_MIN = 50.0
-# L = 1.5 puts the pair in moderate inversion, so its Vsg stays near 0.3 V at 85 C
+# L = 1.5 puts the pair in moderate inversion, so its Vsg stays near 0.35 V at 85 C
 # and the pair keeps its Vsd with resistors high.
 PAIR_LENGTH = 1.5
 PAIR_FINGER_WIDTH = 10.0
@@ -113,7 +113,7 @@ RL_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 RL_PROBE_LENGTHS = (20.0, 60.0)
 RL_PROBE_CURRENT = 10e-6
 # probe loads near RL_TARGET, since they set the stage-2 gate level
-RL_REFERENCE = (1.41, 64.0)
+RL_REFERENCE = (2.85, 130.5)
 
 # stage 2: lvt pair with its well on vdd, lvt mirror in weak inversion
 TAIL2 = 50e-6
@@ -171,7 +171,7 @@ MISMATCH_SETS = (
     MismatchSet("pair_pfet_01v8_lvt", "pfet_01v8_lvt", 120.0, PAIR_LENGTH, 12, 1e-6, 1e-3, 160),
     MismatchSet("stage2_pair", STAGE2_FLAVOUR, 300.0, STAGE2_PAIR_LENGTH, 30, 0.5e-6, 100e-6, 60),
     MismatchSet("stage2_mirror", STAGE2_MIRROR_DEVICE, 100.0, STAGE2_MIRROR_LENGTH, 10, 0.5e-6, 100e-6, 50),
-    MismatchSet("dac_unit", "pfet_01v8", 2.5, DAC_SEGMENT_LENGTH, 1, 5e-9, 1e-6, 80),
+    MismatchSet("dac_unit", "pfet_01v8", 4.0, DAC_SEGMENT_LENGTH, 1, 5e-9, 1e-6, 80),
 )
 MISMATCH_VDD = 1.8
 MISMATCH_VDS = 1.0
