@@ -1,9 +1,10 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists demo test check clean
+.PHONY: all netlists layout demo test check clean
 all: netlists cosim
 
 build/python.stamp: requirements.txt
@@ -24,6 +25,14 @@ build/netlist/%.spice: xschem/%.sch
 
 include mk/cosim.mk
 
+# Magic reports a script error and still exits 0, so test its log and the cell
+layout:
+	rm -rf build/layout
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_core.tcl > build/layout/magic.log 2>&1
+	@! grep -A3 'Error parsing' build/layout/magic.log
+	@test -f build/layout/kt_core.mag
+
 demo: all build/python.stamp
 	signoff sim signoff/kurtrim.toml system --corner tt
 	@mkdir -p build/demo
@@ -33,8 +42,9 @@ demo: all build/python.stamp
 test: all build/python.stamp
 	python3 -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run signoff/kurtrim.toml
+	signoff run signoff/kt_core.toml
 
 clean:
 	rm -rf build

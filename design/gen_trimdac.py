@@ -77,13 +77,6 @@ def main():
     mos("nfet_01v8", x + 100, 100, "MSHD", 0.15, SWITCH_W, "cal_b", "vss", "unit_half", "vss")
     inverter(x, 300, "CAL", "cal", "cal_b")
 
-    text(0, 520, "estimated wire loads, removed once drawn")
-    for index, net in enumerate(["a", "b", "vbdac"]):
-        x = 200 * index
-        lines.append(f"C {{devices/capa.sym}} {x} 600 0 0 {{name=Cwire_{net} value=60f}}")
-        label(x, 570, net)
-        label(x, 630, "vss")
-
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "xschem/kt_trimdac.sch")
     target.write_text("\n".join(lines) + "\n")
 

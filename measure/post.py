@@ -19,6 +19,11 @@ def tia_ac(folder):
     return figures.transimpedance(plot.vector("frequency"), plot.vector("v(out)"))
 
 
+def core_ac(folder):
+    plot = rawfile.read_plot(folder / "core_ac.raw", "frequency", "v(out)")
+    return figures.transimpedance(plot.vector("frequency"), plot.vector("v(out)"))
+
+
 def tia_noise(folder):
     plot = rawfile.read_plot(folder / "tia_noise.raw", "frequency", "inoise_spectrum")
     return figures.input_noise(plot.vector("frequency"), plot.vector("inoise_spectrum").real)
@@ -53,6 +58,7 @@ def system(folder):
 
 BENCHES = {
     "tia_ac": tia_ac,
+    "core_ac": core_ac,
     "tia_noise": tia_noise,
     "tia_loop": tia_loop,
     "system": system,

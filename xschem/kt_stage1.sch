@@ -45,25 +45,36 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l23 lab=b}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l24 lab=tail}
-T {RL 20 kOhm, 1.5 / 91 from the offset budget: sets a and b near 0.5 V with the DAC current} 0 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RA W=1.5 L=91 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l25 lab=a}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l26 lab=vss}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB W=1.5 L=91 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l31 lab=b}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=vss}
-T {estimated wire loads, removed once drawn} 500 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 200 0 0 {name=Cwire_a value=30f}
-C {devices/lab_pin.sym} 500 170 0 0 {name=l37 lab=a}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 600 200 0 0 {name=Cwire_b value=30f}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l39 lab=b}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l40 lab=vss}
-C {devices/capa.sym} 700 200 0 0 {name=Cwire_tail value=20f}
-C {devices/lab_pin.sym} 700 170 0 0 {name=l41 lab=tail}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} 800 200 0 0 {name=Cwire_inn value=20f}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l43 lab=inn}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l44 lab=vss}
+T {RL 19.5 kOhm, four 1.41 / 20.05 segments, from the offset budget: sets a and b near 0.5 V with the DAC current} 0 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 200 0 0 {name=RA0 L=20.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 170 0 0 {name=lr1 lab=a}
+C {devices/lab_pin.sym} 0 230 0 0 {name=lr2 lab=ra1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=lr3 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 200 0 0 {name=RA1 L=20.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 170 0 0 {name=lr4 lab=ra1}
+C {devices/lab_pin.sym} 100 230 0 0 {name=lr5 lab=ra2}
+C {devices/lab_pin.sym} 80 200 0 0 {name=lr6 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 200 0 0 {name=RA2 L=20.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 170 0 0 {name=lr7 lab=ra2}
+C {devices/lab_pin.sym} 200 230 0 0 {name=lr8 lab=ra3}
+C {devices/lab_pin.sym} 180 200 0 0 {name=lr9 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 200 0 0 {name=RA3 L=20.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 170 0 0 {name=lr10 lab=ra3}
+C {devices/lab_pin.sym} 300 230 0 0 {name=lr11 lab=vss}
+C {devices/lab_pin.sym} 280 200 0 0 {name=lr12 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 320 0 0 {name=RB0 L=20.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 290 0 0 {name=lr13 lab=b}
+C {devices/lab_pin.sym} 0 350 0 0 {name=lr14 lab=rb1}
+C {devices/lab_pin.sym} -20 320 0 0 {name=lr15 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 320 0 0 {name=RB1 L=20.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 290 0 0 {name=lr16 lab=rb1}
+C {devices/lab_pin.sym} 100 350 0 0 {name=lr17 lab=rb2}
+C {devices/lab_pin.sym} 80 320 0 0 {name=lr18 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 320 0 0 {name=RB2 L=20.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 290 0 0 {name=lr19 lab=rb2}
+C {devices/lab_pin.sym} 200 350 0 0 {name=lr20 lab=rb3}
+C {devices/lab_pin.sym} 180 320 0 0 {name=lr21 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 320 0 0 {name=RB3 L=20.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 290 0 0 {name=lr22 lab=rb3}
+C {devices/lab_pin.sym} 300 350 0 0 {name=lr23 lab=vss}
+C {devices/lab_pin.sym} 280 320 0 0 {name=lr24 lab=vss}

@@ -60,22 +60,36 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=mirror}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l34 lab=out}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l36 lab=vss}
-T {Cc 8 pF: GBW = gm1 / (2 pi Cc) near 8 MHz} 400 100 0 0 0.2 0.2 {}
+T {Cc 8 pF, nine 20.87 um MIM units: GBW = gm1 / (2 pi Cc) near 8 MHz} 400 100 0 0 0.2 0.2 {}
 T {Rz near 1/gm2 moves the right-half-plane zero out} 400 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC W=63 L=63 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l37 lab=out}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l38 lab=zero}
-C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=RZ W=1 L=14 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 170 0 0 {name=l39 lab=zero}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l40 lab=b}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l41 lab=vss}
-T {estimated wire loads, removed once drawn} 700 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 200 0 0 {name=Cwire_out value=40f}
-C {devices/lab_pin.sym} 700 170 0 0 {name=l42 lab=out}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l43 lab=vss}
-C {devices/capa.sym} 800 200 0 0 {name=Cwire_mirror value=15f}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l44 lab=mirror}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l45 lab=vss}
-C {devices/capa.sym} 900 200 0 0 {name=Cwire_tail value=20f}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l46 lab=tail}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC0 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 170 0 0 {name=lc1 lab=out}
+C {devices/lab_pin.sym} 400 230 0 0 {name=lc2 lab=zero}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 200 0 0 {name=CC1 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 170 0 0 {name=lc3 lab=out}
+C {devices/lab_pin.sym} 460 230 0 0 {name=lc4 lab=zero}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 0 0 {name=CC2 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 170 0 0 {name=lc5 lab=out}
+C {devices/lab_pin.sym} 520 230 0 0 {name=lc6 lab=zero}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 280 0 0 {name=CC3 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 250 0 0 {name=lc7 lab=out}
+C {devices/lab_pin.sym} 400 310 0 0 {name=lc8 lab=zero}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 280 0 0 {name=CC4 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 250 0 0 {name=lc9 lab=out}
+C {devices/lab_pin.sym} 460 310 0 0 {name=lc10 lab=zero}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 280 0 0 {name=CC5 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 250 0 0 {name=lc11 lab=out}
+C {devices/lab_pin.sym} 520 310 0 0 {name=lc12 lab=zero}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 360 0 0 {name=CC6 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 330 0 0 {name=lc13 lab=out}
+C {devices/lab_pin.sym} 400 390 0 0 {name=lc14 lab=zero}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 360 0 0 {name=CC7 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 330 0 0 {name=lc15 lab=out}
+C {devices/lab_pin.sym} 460 390 0 0 {name=lc16 lab=zero}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 360 0 0 {name=CC8 W=20.87 L=20.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 330 0 0 {name=lc17 lab=out}
+C {devices/lab_pin.sym} 520 390 0 0 {name=lc18 lab=zero}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 200 0 0 {name=RZ L=19.81 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 170 0 0 {name=lr19 lab=zero}
+C {devices/lab_pin.sym} 700 230 0 0 {name=lr20 lab=b}
+C {devices/lab_pin.sym} 680 200 0 0 {name=lr21 lab=vss}
