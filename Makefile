@@ -1,10 +1,11 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists layout demo test check clean
+.PHONY: all netlists layout picture demo test check clean
 all: netlists cosim
 
 build/python.stamp: requirements.txt
@@ -32,6 +33,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_core.tcl > build/layout/magic.log 2>&1
 	@! grep -A3 'Error parsing' build/layout/magic.log
 	@test -f build/layout/kt_core.mag
+
+# KLayout's Python module comes with $(PYTHON_EXE), not with the project's python3
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/kt_core.gds doc/img/kt_core_layout.png
 
 demo: all build/python.stamp
 	signoff sim signoff/kurtrim.toml system --corner tt

@@ -574,4 +574,5 @@ finish_block
 finish_top
 cellname filepath kt_core $build
 save
+gds write $build/kt_core.gds
 quit -noprompt
