@@ -2,7 +2,7 @@
 
 set build build/layout
 
-# stage 1: finger width, length, fingers per piece, pieces per side
+# stage 1: MOS widths are per finger, a piece has nf fingers, a pair side has its pieces
 set pair_w 10
 set pair_l 0.5
 set pair_nf 9
@@ -11,10 +11,14 @@ set tail1_w 8
 set tail1_l 2
 set tail1_nf 2
 set tail1_count 4
+set load_w 1.41
 set load_l 20.05
 set load_segments 4
 
 # stage 2
+set tail2_w 8
+set tail2_l 2
+set tail2_nf 2
 set tail2_count 5
 set pair2_w 10
 set pair2_l 4
@@ -27,6 +31,7 @@ set mirror_pieces 2
 set cc_side 20.87
 set cc_columns 3
 set cc_rows 3
+set rz_w 1.41
 set rz_l 19.81
 set rz_segments 1
 
@@ -44,6 +49,7 @@ set inverter_nw 0.5
 set inverter_l 0.15
 
 # feedback network
+set rf_w 1.41
 set rf_l 69.74
 set rf_segments 12
 set cf_side 19.16
@@ -62,8 +68,10 @@ set ports {vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb}
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
-set hipo sky130_fd_pr__res_high_po_1p41
 set mim sky130_fd_pr__cap_mim_m3_1
+
+# res_high_po comes in five drawn widths, each a model of its own
+proc hipo {w} { return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] }
 
 # drawing primitives
 proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
@@ -453,14 +461,16 @@ foreach side $order {
 }
 lappend tops vss
 lappend bottoms vss
-set loads [generate $hipo w 1.41 l $load_l nx [expr {2 * $load_segments + 2}] viagl 100]
+set loads [generate [hipo $load_w] w $load_w l $load_l nx [expr {2 * $load_segments + 2}] viagl 100]
 row [list [list res $loads $tops $bottoms vss]]
 finish_block
 
 # stage 2 with Cc and Rz
 start_block
-set items [list [list mos $tail_tap vbp [fingers $tail1_nf vdd tail2] vdd]]
-for {set k 1} {$k < $tail2_count} {incr k} { lappend items [list mos $tail vbp [fingers $tail1_nf vdd tail2] {}] }
+set tail [generate $pfet w $tail2_w l $tail2_l nf $tail2_nf botc 0]
+set tail_tap [generate $pfet w $tail2_w l $tail2_l nf $tail2_nf botc 0 viagl 100]
+set items [list [list mos $tail_tap vbp [fingers $tail2_nf vdd tail2] vdd]]
+for {set k 1} {$k < $tail2_count} {incr k} { lappend items [list mos $tail vbp [fingers $tail2_nf vdd tail2] {}] }
 row $items 1
 
 set piece [generate $pfet_lvt w $pair2_w l $pair2_l nf $pair2_nf botc 0]
@@ -485,7 +495,7 @@ set bottoms {vss}
 chain tops bottoms b zero $rz_segments rz
 lappend tops vss
 lappend bottoms vss
-row [list [list res [generate $hipo w 1.41 l $rz_l nx [expr {$rz_segments + 2}] viagl 100] $tops $bottoms vss]]
+row [list [list res [generate [hipo $rz_w] w $rz_w l $rz_l nx [expr {$rz_segments + 2}] viagl 100] $tops $bottoms vss]]
 
 row [list [list mim [generate $mim w $cc_side l $cc_side nx $cc_columns ny $cc_rows] out zero]]
 finish_block
@@ -567,7 +577,7 @@ set bottoms {vss}
 chain tops bottoms out fb $rf_segments rf
 lappend tops vss
 lappend bottoms vss
-row [list [list res [generate $hipo w 1.41 l $rf_l nx [expr {$rf_segments + 2}] viagl 100] $tops $bottoms vss]]
+row [list [list res [generate [hipo $rf_w] w $rf_w l $rf_l nx [expr {$rf_segments + 2}] viagl 100] $tops $bottoms vss]]
 row [list [list mim [generate $mim w $cf_side l $cf_side nx $cf_columns ny $cf_rows] out fb]]
 finish_block
 
