@@ -57,8 +57,8 @@ set cf_columns 2
 set cf_rows 2
 
 # wiring grid
-set pitch 0.6
-set margin 0.6
+set pitch 0.5
+set margin 0.5
 set spine_pitch 1.0
 set gap 2.0
 set block_gap 6.0
@@ -255,6 +255,7 @@ proc mos {cell ox oy top bottom gate stripes ring} {
         drop $bottom [lindex $stripes $index] [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y1 + 0.1}]
         incr index
     }
+    if {$index != [llength $stripes]} { error "$cell has $index stripes, [llength $stripes] nets given" }
     lassign [extent $pads] x1 y1 x2 y2
     rect metal1 [expr {$ox + $x1 - 0.06}] [expr {$oy + $y1 - 0.03}] [expr {$ox + $x2 + 0.06}] [expr {$oy + $y2 + 0.03}]
     set middle [lindex $pads [expr {[llength $pads] / 2}]]
@@ -556,18 +557,14 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 }
 lappend items [list mos $switch cal {b unit_half} vss]
 lappend items [list mos $switch cal_b {vss unit_half} vss]
-row $items
 
 set up [generate $pfet w $inverter_pw l $inverter_l botc 0 viagl 100]
 set down [generate $nfet w $inverter_nw l $inverter_l botc 0 viagl 100]
-set pull_up {}
-set pull_down {}
 foreach input {t0 t1 t2 t3 t4 t5 cal} {
-    lappend pull_up [list mos $up $input [list vdd ${input}_b] vdd]
-    lappend pull_down [list mos $down $input [list vss ${input}_b] vss]
+    lappend items [list mos $up $input [list vdd ${input}_b] vdd]
+    lappend items [list mos $down $input [list vss ${input}_b] vss]
 }
-row $pull_up
-row $pull_down
+row $items
 finish_block
 
 # feedback network
