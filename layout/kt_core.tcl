@@ -508,7 +508,9 @@ set rows [expr {$dac_rows + 2}]
 set unit [generate $pfet w $unit_w l $unit_l nf $unit_stack botc 0]
 set unit_tap [generate $pfet w $unit_w l $unit_l nf $unit_stack botc 0 viagl 100]
 
-# pairs of sites mirrored about the centre, nearest first; pair k takes bit bits-1-tz(k)
+# Sites come in pairs mirrored about the centre, nearest first. Pair 0 holds bit 0 and the
+# half-step unit, pair k the bit given by its trailing zeros, so bits 1 and up are centred.
+if {$dac_rows * $dac_columns != 1 << $bits} { error "the DAC array must hold 2^$bits units" }
 set pairs {}
 for {set r 0} {$r < $dac_rows} {incr r} {
     for {set c 0} {$c < $dac_columns} {incr c} {
