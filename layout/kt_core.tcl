@@ -151,7 +151,7 @@ proc extent {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# outline of a placed cell: the generator's bbox, or the plates of a MIM array
+# outline of a placed cell: the generator's bbox, or a MIM array's plates with room for its strap
 proc outline {cell} {
     global geometry
     set shapes $geometry($cell)
