@@ -508,33 +508,43 @@ set rows [expr {$dac_rows + 2}]
 set unit [generate $pfet w $unit_w l $unit_l nf $unit_stack botc 0]
 set unit_tap [generate $pfet w $unit_w l $unit_l nf $unit_stack botc 0 viagl 100]
 
-# Sites come in pairs mirrored about the centre, nearest first. Pair 0 holds bit 0 and the
-# half-step unit, pair k the bit given by its trailing zeros, so bits 1 and up are centred.
+# Sites come in pairs mirrored about the centre. The bits of pair k, lowest first, pick the
+# row and column of its upper site in turn, with the lowest bit on the checkerboard parity, so
+# each weight spreads evenly. Pair k takes bit bits-1-tz(k), and pair 0, next to the centre,
+# holds bit 0 and the half-step unit.
 if {$dac_rows * $dac_columns != 1 << $bits} { error "the DAC array must hold 2^$bits units" }
-set pairs {}
-for {set r 0} {$r < $dac_rows} {incr r} {
-    for {set c 0} {$c < $dac_columns} {incr c} {
-        set mirror_site [expr {($dac_rows - 1 - $r) * $dac_columns + $dac_columns - 1 - $c}]
-        set site [expr {$r * $dac_columns + $c}]
-        if {$site > $mirror_site} { continue }
-        set distance [expr {pow($r - ($dac_rows - 1) / 2.0, 2) + pow($c - ($dac_columns - 1) / 2.0, 2)}]
-        lappend pairs [list $distance $site $mirror_site]
-    }
+proc log2 {n} { set b 0; while {(1 << $b) < $n} { incr b }; return $b }
+set half_rows [expr {$dac_rows / 2}]
+set row_bits [log2 $half_rows]
+set column_bits [log2 $dac_columns]
+set slots {}
+for {set b 0} {$b < max($row_bits, $column_bits)} {incr b} {
+    if {$b < $row_bits} { lappend slots [list row $b] }
+    if {$b < $column_bits} { lappend slots [list column $b] }
 }
-set pairs [lsort -real -index 0 $pairs]
-set k 0
-foreach p $pairs {
-    lassign $p distance one two
+for {set k 0} {$k < $half_rows * $dac_columns} {incr k} {
+    set place(row) 0
+    set place(column) 0
+    set index 0
+    foreach slot $slots {
+        lassign $slot axis b
+        set place($axis) [expr {$place($axis) | ((($k >> $index) & 1) << $b)}]
+        incr index
+    }
+    if {$row_bits && $column_bits} { set place(row) [expr {$place(row) ^ ($place(column) & 1)}] }
+    set r [expr {$half_rows - 1 - $place(row)}]
+    set c [expr {($place(column) + $dac_columns / 2 - 1) % $dac_columns}]
+    set one [expr {$r * $dac_columns + $c}]
+    set two [expr {($dac_rows - 1 - $r) * $dac_columns + $dac_columns - 1 - $c}]
     if {$k == 0} {
         set drain($one) unit0
         set drain($two) unit_half
-    } else {
-        set zeros 0
-        while {!(($k >> $zeros) & 1)} { incr zeros }
-        set drain($one) unit[expr {$bits - 1 - $zeros}]
-        set drain($two) $drain($one)
+        continue
     }
-    incr k
+    set zeros 0
+    while {!(($k >> $zeros) & 1)} { incr zeros }
+    set drain($one) unit[expr {$bits - 1 - $zeros}]
+    set drain($two) $drain($one)
 }
 
 set off [lrepeat [expr {$unit_stack + 1}] vdd]
