@@ -1,9 +1,11 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists demo test check crossings clean
+.PHONY: all netlists layout picture demo test check crossings clean
 all: netlists cosim
 
 build/python.stamp: requirements.txt
@@ -24,6 +26,18 @@ build/netlist/%.spice: xschem/%.sch
 
 include mk/cosim.mk
 
+# Magic reports a script error and still exits 0, so test its log and the cell
+layout:
+	rm -rf build/layout
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_core.tcl > build/layout/magic.log 2>&1
+	@! grep -A3 'Error parsing' build/layout/magic.log
+	@test -f build/layout/kt_core.mag
+
+# KLayout's Python module comes with $(PYTHON_EXE), not with the project's python3
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/kt_core.gds doc/img/kt_core_layout.png
+
 demo: all build/python.stamp
 	signoff sim signoff/kurtrim.toml system --corner tt
 	@mkdir -p build/demo
@@ -33,11 +47,13 @@ demo: all build/python.stamp
 test: all build/python.stamp
 	python3 -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run signoff/kurtrim.toml
+	signoff run signoff/kt_core.toml
+	signoff run signoff/crossings.toml
 
 # the crossing table of doc/crossings.rst
-crossings: all build/python.stamp
+crossings: all layout build/python.stamp
 	signoff run signoff/crossings.toml
 	python3 -m measure.crossings_table build/signoff/crossings/spec/values.csv doc/crossings_table.rst \
 	  --source "signoff run signoff/crossings.toml, run by make crossings"

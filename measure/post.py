@@ -14,9 +14,17 @@ SUPPLY = "i(vvdd)"
 PHOTOCURRENT = "@ipd[current]"
 
 
-def tia_ac(folder):
-    plot = rawfile.read_plot(folder / "tia_ac.raw", "frequency", "v(out)")
+def ac_transimpedance(path):
+    plot = rawfile.read_plot(path, "frequency", "v(out)")
     return figures.transimpedance(plot.vector("frequency"), plot.vector("v(out)"))
+
+
+def tia_ac(folder):
+    return ac_transimpedance(folder / "tia_ac.raw")
+
+
+def core_ac(folder):
+    return ac_transimpedance(folder / "core_ac.raw")
 
 
 NOISE_CODES = (32, 0, 63)
@@ -59,6 +67,7 @@ def system(folder):
 
 BENCHES = {
     "tia_ac": tia_ac,
+    "core_ac": core_ac,
     "tia_noise": tia_noise,
     "tia_loop": tia_loop,
     "system": system,

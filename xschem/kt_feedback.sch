@@ -41,7 +41,3 @@ C {devices/lab_pin.sym} 0 230 0 0 {name=l20 lab=fb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=CF1 W=27.2 L=27.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 170 0 0 {name=l23 lab=out}
 C {devices/lab_pin.sym} 100 230 0 0 {name=l24 lab=fb}
-T {estimated wire load, removed once drawn} 300 120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 200 0 0 {name=Cwire_fb value=30f}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l21 lab=fb}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l22 lab=vss}

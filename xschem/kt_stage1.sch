@@ -54,16 +54,3 @@ C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB W=2.85 L=130.5 model=res_h
 C {devices/lab_pin.sym} 200 170 0 0 {name=l31 lab=b}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=vss}
-T {estimated wire loads, removed once drawn} 500 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 200 0 0 {name=Cwire_a value=30f}
-C {devices/lab_pin.sym} 500 170 0 0 {name=l37 lab=a}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 600 200 0 0 {name=Cwire_b value=30f}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l39 lab=b}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l40 lab=vss}
-C {devices/capa.sym} 700 200 0 0 {name=Cwire_tail value=20f}
-C {devices/lab_pin.sym} 700 170 0 0 {name=l41 lab=tail}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} 800 200 0 0 {name=Cwire_inn value=20f}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l43 lab=inn}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l44 lab=vss}

@@ -93,13 +93,3 @@ C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=RZ W=1.41 L=20.2 model=res_hi
 C {devices/lab_pin.sym} 500 170 0 0 {name=l39 lab=zero}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l40 lab=b}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l41 lab=vss}
-T {estimated wire loads, removed once drawn} 700 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 200 0 0 {name=Cwire_out value=40f}
-C {devices/lab_pin.sym} 700 170 0 0 {name=l42 lab=out}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l43 lab=vss}
-C {devices/capa.sym} 800 200 0 0 {name=Cwire_mirror value=15f}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l44 lab=mirror}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l45 lab=vss}
-C {devices/capa.sym} 900 200 0 0 {name=Cwire_tail value=20f}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l46 lab=tail}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l47 lab=vss}
