@@ -1,12 +1,23 @@
 kurtrim margins: open-loop gain with out at vref and the headroom of every signal-path PMOS
-.include $ROOT/spice/kt_core.spice
+.include $ROOT/build/netlist/kt_stage1.spice
+.include $ROOT/build/netlist/kt_stage2.spice
+.include $ROOT/build/netlist/kt_trimdac.spice
+.include $ROOT/build/netlist/kt_feedback.spice
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/amplify_inputs.sp
 
 * calibration setting: loop open, inputs shorted, half-step unit into b
 vcal_high cal 0 {vdd}
 xbias vdd 0 ibias en vbp vbdac kt_bias
-xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb kt_core
+* The core is placed from its leaf schematics, because the headroom is read
+* from each device's own operating point and the extracted core renames them.
+.subckt core_schematic vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb
+xstage1 vdd vss inp inn vbp a b kt_stage1
+xstage2 vdd vss a b vbp out kt_stage2
+xtrimdac vdd vss vbdac t0 t1 t2 t3 t4 t5 cal a b kt_trimdac
+xfeedback out fb vss kt_feedback
+.ends core_schematic
+xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb core_schematic
 cload out 0 10p
 vinn inn 0 0.5
 
