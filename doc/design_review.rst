@@ -48,8 +48,8 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
      - Stage 2 is a PMOS pair with an NMOS mirror load, and the stage-1 loads
        return to vss, so ``out`` keeps full gain from about 0.2 V up to
        about I RL + abs(Vtp2).
-     - margins bench (A0 with ``out`` at the trip point, every corner); the
-       crossing runs are not made yet
+     - margins (A0 and the stage-2 margins with ``out`` at vref) at every
+       corner and crossing
    * - 4
      - A0 at fast_hot was about 300, so the slicer term (0.1 V / A0) was
        0.33 mV and the residual budget reached 1.01 mV.
@@ -57,7 +57,9 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
      - Target of 56 dB for A0 with ``out`` at the trip point at every corner,
        and a slicer trip of 0.5 V +- 0.1 V. The budget was recomputed to
        0.80 mV.
-     - margins bench, stretch rows margin_a0_at_trip and margin_slicer_trip
+     - Superseded by findings 21 and 22: the slicer is auto-zeroed, and A0
+       with ``out`` at vref must be at least 40 dB (margins,
+       margin_a0_at_vref)
    * - 5
      - The pfet_01v8 card needs a source-gate voltage near 0.95 V at
        slow_cold, which leaves the stage-1 tail 0.16 V at 1.62 V.
@@ -100,7 +102,7 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
        85 C when the resistor is thin, close to the 250 kOhm limit.
      - Degrades margin on transimpedance
      - Rf is at least 1 um wide.
-     - transimpedance at every corner; the crossing runs are not made yet
+     - transimpedance at every corner and crossing
    * - 11
      - ``done`` rose with the fall of ``cal``, while ``out`` still needed
        several time constants to come back from the rail.
@@ -113,3 +115,195 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
      - The specification fixes a 6-bit DAC, so the residual is closed with DC
        gain and a narrow slicer window instead (findings 3 and 4).
      - --
+
+Review of the first cut
+-----------------------
+
+The first whole circuit met every row at the three locked corners on the
+schematic. It was then read as a design review and run outside CI at the
+crossings of the specification's ranges (process skews against supply and
+temperature ends, and resistors against transistors) and in cases that its
+own benches did not cover. The failing cases below come from those runs, on
+the schematic. The fixes were built and are covered as the last column says.
+The crossing corners are those of ``signoff/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+
+   * - 12
+     - At fs, 1.98 V, 85 C with resistors low, the stage-2 device on the
+       mirror side was in triode (Vsd 0.12 V against a Vdsat of 0.20 V).
+       Stage-2 gain fell to 28, A0 to 39 dB, and with the fixed slicer trip
+       at 0.542 V the trimmed offset reached 1.002 mV on one of three seeds.
+     - Broke offset_after_trim at a crossing
+     - An lvt NMOS mirror (100/8 in weak inversion), the stage-2 pair's
+       n-well on vdd, and RL lowered to 15 kOhm. The body effect then raises
+       Vsg2 most where the supply is high and the PMOS fast, which narrows
+       the spread of the stage-2 source node. The mirror-side margin (Vsd
+       minus Vdsat) went from -0.08 V to 0.20 V there, and A0 with out at
+       vref from 42.8 dB to 49.5 dB.
+     - margins (stage2_mirror_sat_v, a0_vref_db) at every corner and
+       crossing; offset_after_trim with three seeds at every crossing in
+       signoff/crossings.toml
+   * - 13
+     - At ff, 1.98 V, 85 C with resistors high, the weak-inversion stage-1
+       pair was in triode (Vsd 0.075 V), and stage-1 gain fell from 4.9 to
+       1.7.
+     - Eroded every gain-dependent margin
+     - A 100/1.5 pair in moderate inversion, whose Vsg stays near 0.35 V at
+       85 C, and RL of 15 kOhm. The pair's Vsd minus Vdsat is at least 0.31 V
+       at every corner and crossing. Iu was re-sized to about 110 nA for the
+       new gm1, and the offset budget was re-run.
+     - margins (pair1_sat_v) at every corner and crossing; budget bench;
+       trim_range
+   * - 14
+     - out ran out of headroom at fast_hot, with the transimpedance 1% low at
+       1.16 uA.
+     - Eroded the linear range
+     - The re-centring moved the 1% point to about 1.3 to 1.8 uA at the hot
+       corners. The aim of 2 uA stays out of reach in this topology (finding
+       21), so the linear range is stated per corner and listed as an unmet
+       aim.
+     - linear_range at every corner and crossing (stretch row); README
+   * - 15
+     - The mirror diode sat at 0.68 V while out sat at 0.5 V, so the stage-2
+       systematic offset drifted with temperature: 1.28 mV at fast_hot
+       without mismatch.
+     - Eroded the drift row outside typical
+     - As finding 12: the lvt mirror's diode sits near 0.5 V, close to out.
+     - drift at typical in CI (30 seeds); at the other corners by signoff
+       sim, outside CI
+   * - 16
+     - The noise bench ran only at code 100000, where the DAC reference noise
+       cancels between a and b. At the end codes the input noise was 118 pA
+       at typical and 140 pA at fast_hot.
+     - Eroded input_noise and the typical stretch row
+     - tia_noise reports the worst of codes 000000, 100000 and 111111 and the
+       code. vbdac is filtered by 369 kOhm of res_high_po into the units'
+       gate capacitance, the DAC reference is 23 units, and the bias NMOS
+       devices are 8/8.
+     - tia_noise at every corner and crossing
+   * - 17
+     - res_high_po of 1 and 1.5 um width and MIM plates above 30 um a side
+       cannot be drawn.
+     - Blocked the layout
+     - RL 2.85 um, Rf and Rz 1.41 um wide; Cc nine and Cf two MIM units.
+     - DRC and LVS of kt_core in signoff/kt_core.toml
+   * - 18
+     - The margins bench swept the input by 5 mV and never reached out = vref
+       at fs, 85 C, where the untrimmed offset is 10 mV.
+     - Hid a failing case
+     - The sweep covers 35 mV each side, then a fine sweep finds the slope,
+       and a failed measure stops the bench.
+     - margins at fs_1v98_hot_rlow in signoff/crossings.toml
+   * - 19
+     - Every seed of the system bench ended within two codes of 100000, so
+       the search was never run near the ends of its range on transistors.
+     - Left the range untested
+     - trim_ends plants 15 mV of either sign in series with the inp gate (the
+       same as a threshold shift of that device) and runs the whole circuit
+       through the search.
+     - trim_ends_offset at every corner and crossing
+   * - 20
+     - cal switches S_pd, S_fb, S_park and S_short on one edge with no break-
+       before-make, so fb, still at the last calibration level of out, meets
+       vref for an instant.
+     - Cosmetic on the bench, matters for a shared vref
+     - Not changed. The transient is stated in the README, and a vref shared
+       with other blocks needs its own bypass.
+     - system bench waveform (v(vref) is saved)
+   * - 21
+     - Re-sizing within the topology cannot lift A0 with out at the trip
+       point above about 41 dB at fs, 1.98 V, 85 C, nor reach 2 uA of linear
+       range there.
+     - Blocked the 56 dB margin of finding 4
+     - The trimmed offset is freed from A0 by the auto-zeroed slicer (finding
+       22). The 56 dB target was set for the fixed trip point that the auto-
+       zero removes, so it is replaced by A0 of at least 40 dB with out at
+       vref. The linear range is stated per corner.
+     - margins (a0_vref_db) at every corner and crossing; linear_range
+   * - 22
+     - With a fixed inverter trip point the trimmed offset carried (Vtrip -
+       vref)/A0, 0.45 mV at fs, 1.98 V, 85 C.
+     - Broke offset_after_trim at a crossing
+     - The slicer is auto-zeroed through a 1 pF Cs, so it compares out with
+       vref. New az output of the logic and port of kt_switches and kurtrim.
+     - slicer (slicer_shift) at every corner and crossing; system and
+       trim_ends at every corner and crossing
+
+Review of the auto-zeroed slicer
+--------------------------------
+
+Findings 21 and 22 changed the architecture, so the change was read by one
+fresh reviewer with the specification, the plan and those findings, by
+reading and arithmetic. The leakage figures in finding 23 are the kit's cell
+data scaled by hand, and finding 27 comes from a trial of the slicer at six
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+
+   * - 23
+     - The slicer input x floats on Cs from auto-zero to sample, up to 380 us
+       for the last bit. An off PMOS on x leaks nanoamperes at 85 C, so the
+       decision would come from the leakage.
+     - Blocked offset_after_trim at the hot corners
+     - Only NMOS touch x (S_az 0.42/0.15, S_x 0.42/1). az is high again for
+       the first two clocks of every bit window, so x floats 40 us before
+       each sample. Cs is 1 pF.
+     - slicer at every corner and crossing, with 5 seeds at fast_hot and 3 at
+       fs_1v98_hot_rlow and ff_1v98_hot_rhigh
+   * - 24
+     - The operation table had no az row and no switch to hold the plate at
+       vref, so Cs would store out against the trip point and the MSB
+       decision would have no overdrive.
+     - Blocked the function
+     - az row in the table; S_plate, S_slice, S_az and S_x; S_slice on only
+       with cal and not az, and only once S_az is open; S_az gated with cal
+       in the cell.
+     - tests/test_sar.py: az implies cal, and az falls four clocks before
+       each decision edge, so the two-flop synchroniser samples at least two
+       clocks after it, for offsets of both signs in d_cosim and Icarus;
+       system bench
+   * - 25
+     - An unlimited model output would drive x below vss at slow_cold and
+       discharge Cs through the switch junctions.
+     - Blocks offset_after_trim_seeds
+     - The model's output is to be limited smoothly to the range that the
+       block bench measures. The model is not built yet.
+     - model bench, not built (signoff/pending)
+   * - 26
+     - An operating point cannot see a slicer coupled through Cs: the drift
+       bench's search read the same cmp for every bit, and the margins
+       bench's DC trip sweep no longer moved x.
+     - Broke the drift row and the slicer margin
+     - drift decides each bit on v(out) - v(vref) and prints its code.
+       margins measures A0 with out at vref and has no trip sweep. The
+       comparison point comes from the transient slicer bench. A failed
+       measure fails its bench.
+     - drift (code, vos_27_mv); margins; slicer
+   * - 27
+     - The restoring inverter's own trip point is never auto-zeroed, while
+       the slicer inverter rests near 0.5 V with a gain near 80, so the
+       comparison point sat 5.8 mV from vref at fast_hot and 8.2 mV at fs,
+       1.98 V, 85 C. One seed drew 86 uA in the stage after the slicer during
+       az.
+     - Eroded the slicer row
+     - A replica of the slicer inverter follows it, so the next stage trips
+       where the slicer rests. Long-channel inverters after the replica hold
+       the cell under 5 uA during az.
+     - slicer (shift_mv, az_current_ua) at every corner and crossing

@@ -44,11 +44,11 @@ sat near 0.82 V and the output device left saturation at about 0.72 V. At
 `out` = 0.5 V it had too little Vsd to give gain. The loads are now about
 20 kOhm (two 62 um by 2 um segments a side), which lifts the common mode
 to about 0.5 V at typical. The gain with `out` at the trip point is 56.9 dB
-at typical and 49.2 dB at fast_hot, still short of the 56 dB target there
-(listed in ``signoff/pending``). A wider mirror (64 and 96 um at L = 8 um,
-64 um at L = 4 um) moved it by less than 0.5 dB, so the output resistance at
-85 C is the limit, and a cascode is the next step. The trip point sits at 0.492 V at fast_hot,
-so the slicer error is 0.03 mV.
+at typical and 49.2 dB at fast_hot, still short of the 56 dB target there.
+A wider mirror (64 and 96 um at L = 8 um, 64 um at L = 4 um) moved it by
+less than 0.5 dB. The runs at the crossings later showed that no sizing in
+this topology reaches 56 dB at the hot, fast-PMOS corners, and the slicer
+was auto-zeroed instead (see the notes on the re-centred op-amp below).
 
 PMOS steering switches in the DAC
 ---------------------------------
@@ -76,3 +76,77 @@ phase. The margin is now the angle between T and -1 at every unity crossing,
 the worst of them, and the fault reads 17.9 degrees at typical, 24.3 at
 slow_cold and 40.9 at fast_hot. A test with a phase of +198 degrees at the
 crossing covers it.
+
+Stage-1 pair in triode at a hot crossing
+----------------------------------------
+
+At ff, 1.98 V, 85 C with resistors high, the first cut's 360 by 0.5 um pair
+had a Vsd 3 mV below its Vdsat (margins bench). In weak inversion at 85 C
+the lvt pair needs very little Vsg, while I RL is at its highest. A
+100 by 1.5 um pair in moderate inversion and RL of 15 kOhm give 0.31 V of
+margin there.
+
+Stage-2 mirror side in triode at fs, 1.98 V, 85 C
+-------------------------------------------------
+
+With resistors low, the stage-2 device on the mirror side read 0.08 V below
+its Vdsat and A0 with ``out`` at vref was 42.8 dB. The standard-Vt mirror
+diode sat near 0.7 V, well above ``out``. An lvt mirror of 100 by 8 um in
+weak inversion brought the diode near 0.5 V.
+
+No window for the stage-2 source node
+-------------------------------------
+
+With the trial sizes of the design review (stage-2 pair 300 by 6 um, well
+on the tail) the stage-2 tail kept 0.283 V at sf, 1.62 V, -20 C while the
+stage-2 devices kept only 0.109 V at fs, 1.98 V, 85 C, so no RL served
+both. With the well on vdd the body effect raises Vsg2 by about 0.2 V at
+fs, 1.98 V but only by about 0.05 V at sf, 1.62 V, which narrows the spread
+of the source node. With the old RL the stage-2 tail then fell to 0.231 V
+at sf, 1.62 V, -20 C, and RL of 15 kOhm met every condition.
+
+RL mismatch over budget at 1.41 um
+----------------------------------
+
+A 1.41 um wide RL gave 0.33 mV for the RL term of the offset budget at
+fast_hot, against 0.3 mV. The budget now takes RL at 2.85 um wide.
+
+DAC reference sink out of headroom
+----------------------------------
+
+The re-run budget first chose 1.5 um wide DAC units, which left the vbdac
+sink 0.20 V of headroom at slow_cold. The budget now checks 0.3 V of sink
+headroom, which selects 4 um units.
+
+A failed measure that kept sweeping
+-----------------------------------
+
+When the coarse sweep of the margins bench found no crossing, the fine
+sweep ran with the coarse limits and a 2 uV step, 35,000 points. The limits
+are now unset before the fine sweep, so the run stops and the rows read as
+not measured.
+
+Vectors lost between plots in control loops
+-------------------------------------------
+
+In the drift and slicer benches, a vector made with ``let`` after an
+operating point belongs to that point's plot and is gone once the next
+analysis makes a new plot, which gave "RHS invalid" errors. drift now keeps
+its code in ``set`` variables. The slicer bench keeps its bisection in
+vectors of the const plot, since ``$&`` prints only six digits.
+
+Mirror pieces in the layout
+---------------------------
+
+The first LVS of kt_core found the NMOS mirror at 24 um against 48 um. The
+common-centroid procedure of the layout script, asked for two pieces a side
+in one row, placed one. The mirror row now asks for twice the pieces and
+takes a single A B B A row.
+
+DAC bit 5 clumped in two columns
+--------------------------------
+
+The first assignment of DAC units to array sites sorted them by distance
+from the centre, which put the 32 units of bit 5 in two columns. The units
+are now assigned by interleaving the bits, so bits 1 to 5 all have their
+centroid at the centre of the array.

@@ -1,6 +1,6 @@
 # kurtrim
 
-kurtrim is the photodiode front end of the PPG channel of a wearable chip, on SKY130 at 1.8 V. A two-stage Miller op-amp holds the photodiode at a 0.5 V reference, and the photocurrent flows through a 200 kOhm res_high_po resistor in parallel with a 3 pF MIM capacitor, so `out` moves by 200 mV per microampere. When `en` rises, the amplifier trims its own offset before the LED driver starts. Switches open the loop and short the inputs, the op-amp becomes its own comparator, a CMOS inverter slices its output, and a successive-approximation search sets a 6-bit current DAC that steers current into one first-stage load resistor or the other. Then the loop closes and `done` rises.
+kurtrim is the photodiode front end of the PPG channel of a wearable chip, on SKY130 at 1.8 V. A two-stage Miller op-amp holds the photodiode at a 0.5 V reference, and the photocurrent flows through a 200 kOhm res_high_po resistor in parallel with a 3 pF MIM capacitor, so `out` moves by 200 mV per microampere. When `en` rises, the amplifier trims its own offset before the LED driver starts. Switches open the loop and short the inputs, the op-amp becomes its own comparator, an auto-zeroed inverter compares its output with vref, and a successive-approximation search sets a 6-bit current DAC that steers current into one first-stage load resistor or the other. Then the loop closes and `done` rises.
 
 ```
                        kt_feedback: Rf 200k || Cf 3p
@@ -10,23 +10,31 @@ kurtrim is the photodiode front end of the PPG channel of a wearable chip, on SK
                      |                             |
  pd --S_pd--+------ inn -->|- kt_stage1 -a,b->| kt_stage2 |-+--> out (10 pF)
             |              |  lvt PMOS pair |  lvt PMOS pair  |
-         S_short   vref -->|+ RL a, RL b    |  NMOS mirror    +--S_slice--> slicer --> cmp
- pd --S_park-- vref             ^              Miller Cc, Rz to b
-                                |
-                  kt_trimdac: 63 units steered into a or b, half-step unit into b during calibration
- ibias --> kt_bias --> vbp (tails), vbdac (DAC units); en low parks every mirror gate at its rail
- clk, en, cmp --> kurtrim_sar --> t[5:0], cal, done
+         S_short   vref -->|+ RL a, RL b    |  lvt NMOS mirror|        S_az
+ pd --S_park-- vref             ^              Miller Cc, Rz to b      +--/ --+
+                                |                  out --S_slice--+     |      |
+                                |                 vref --S_plate--+-||--x-->o--+--> replica --> cmp
+                                |                                   Cs  |
+                  kt_trimdac: 63 units steered into a or b,           S_x to vss
+                  half-step unit into b during calibration
+ ibias --> kt_bias --> vbp (tails), vbdac (DAC units, filtered); en low parks every mirror gate at its rail
+ clk, en, cmp --> kurtrim_sar --> t[5:0], cal, az, done
 ```
 
 ## Operation
 
-| Mode | en | cal | Signal switches (S_pd, S_fb) | Calibration switches (S_park, S_short, S_slice) | Behaviour |
-|---|---|---|---|---|---|
-| off | 0 | 0 | on | off | mirrors off, logic in reset, code 100000 |
-| calibrate | 1 | 1 | off | on | open loop with shorted inputs, the search runs |
-| amplify | 1 | 0 | on | off | transimpedance amplifier |
+| Mode | en | cal | az | S_pd, S_fb | S_park, S_short | S_plate | S_slice | S_az | S_x | Behaviour |
+|---|---|---|---|---|---|---|---|---|---|---|
+| off | 0 | 0 | 0 | on | off | on | off | off | on | mirrors off, logic in reset, code 100000 |
+| auto-zero | 1 | 1 | 1 | off | on | on | off | on | off | open loop, inputs shorted; Cs stores vref against the slicer's own trip point |
+| compare | 1 | 1 | 0 | off | on | off | on | off | off | the slicer compares `out` with vref, and the search decides |
+| amplify | 1 | 0 | 0 | on | off | on | off | off | on | transimpedance amplifier; the slicer draws no current |
 
-After `en` rises the logic waits 16 clocks of the 100 kHz bench clock, then gives each bit 6 clocks, MSB first. A bit is kept while `cmp` stays low, that is while `out` is still below the slicer's trip point. A 1 on a bit steers its current into RL a (the drain of the inn device), which raises `out`. The code is offset binary: 100000 is the untrimmed code, and the trim reported below is the code minus 32. Because the search rounds down, the half-step unit is steered into side b during calibration, so the search ends within half a step of zero. `cal` falls 535 us after `en`, and `done` follows two clocks later.
+After `en` rises the logic waits 16 clocks of the 100 kHz bench clock, then gives each bit 6 clocks, MSB first. `az` is high for the first 14 clocks and again for the first two clocks of every bit window, so the slicer's input floats for 40 us before each decision, and only NMOS switches touch it. The clock must run without gaps during calibration, because the slicer's input drifts on Cs while it floats. A bit is kept while `cmp` stays low, that is while `out` is still below vref. A 1 on a bit steers its current into RL a (the drain of the inn device), which raises `out`. The code is offset binary: 100000 is the untrimmed code, and the trim reported below is the code minus 32. Because the search rounds down, the half-step unit is steered into side b during calibration, so the search ends within half a step of zero. `cal` falls 535 us after `en`, and `done` follows two clocks later.
+
+The slicer is an inverter whose input x is coupled to a plate through a 1 pF Cs. During auto-zero the plate sits at vref and x is shorted to the inverter's output, so Cs holds vref against the inverter's own trip point. In compare, the plate moves to `out` and the inverter trips where `out` crosses vref, whatever process and temperature do to its trip point. A replica of the slicer inverter follows it, so the next stage trips where the slicer rests. S_slice closes only after S_az has opened.
+
+`cal` switches S_pd, S_fb, S_park and S_short on one edge with no break-before-make, so at the end of calibration `fb`, still near the last calibration level of `out`, meets vref for the length of the edge. The bench's vref source has 500 Ohm and 20 pF, and a vref shared with other blocks needs its own bypass.
 
 ## Ports
 
@@ -40,7 +48,8 @@ After `en` rises the logic waits 16 clocks of the 100 kHz bench clock, then give
 | en | in | enable, and active-low reset of the logic |
 | t0 to t5 | in | trim code from kurtrim_sar |
 | cal | in | calibration mode from kurtrim_sar |
-| cmp | out | slicer output to kurtrim_sar, high when `out` is above the trip point |
+| az | in | auto-zero of the slicer from kurtrim_sar, high only with `cal` |
+| cmp | out | slicer output to kurtrim_sar, high when `out` is above vref |
 
 ## Results
 
