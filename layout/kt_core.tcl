@@ -4,16 +4,16 @@ set build build/layout
 
 # stage 1: MOS widths are per finger, a piece has nf fingers, a pair side has its pieces
 set pair_w 10
-set pair_l 0.5
-set pair_nf 9
-set pair_pieces 4
+set pair_l 1.5
+set pair_nf 5
+set pair_pieces 2
 set tail1_w 8
 set tail1_l 2
 set tail1_nf 2
 set tail1_count 4
-set load_w 1.41
-set load_l 20.05
-set load_segments 4
+set load_w 2.85
+set load_l 63.4
+set load_segments 2
 
 # stage 2
 set tail2_w 8
@@ -21,22 +21,22 @@ set tail2_l 2
 set tail2_nf 2
 set tail2_count 5
 set pair2_w 10
-set pair2_l 4
+set pair2_l 6
 set pair2_nf 5
-set pair2_pieces 4
-set mirror_w 8
+set pair2_pieces 6
+set mirror_w 10
 set mirror_l 8
-set mirror_nf 3
+set mirror_nf 5
 set mirror_pieces 2
-set cc_side 20.87
+set cc_side 21
 set cc_columns 3
 set cc_rows 3
 set rz_w 1.41
-set rz_l 19.81
+set rz_l 19.8
 set rz_segments 1
 
 # trim DAC: unit stack, active array, steering and inverters
-set unit_w 2.5
+set unit_w 4
 set unit_l 20
 set unit_stack 3
 set dac_columns 4
@@ -50,10 +50,10 @@ set inverter_l 0.15
 
 # feedback network
 set rf_w 1.41
-set rf_l 69.74
-set rf_segments 12
-set cf_side 19.16
-set cf_columns 2
+set rf_l 140.5
+set rf_segments 6
+set cf_side 27.2
+set cf_columns 1
 set cf_rows 2
 
 # wiring grid
@@ -68,6 +68,7 @@ set ports {vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb}
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set mim sky130_fd_pr__cap_mim_m3_1
 
 # res_high_po comes in five drawn widths, each a model of its own
@@ -479,12 +480,12 @@ set dummy [generate $pfet_lvt w $pair2_w l $pair2_l nf 1 botc 0 viagl 100]
 foreach items [centroid $pair2_pieces \
         [list mos $piece a [fingers $pair2_nf tail2 mirror] {}] \
         [list mos $piece b [fingers $pair2_nf tail2 out] {}] \
-        [list mos $dummy tail2 {tail2 tail2} tail2]] {
+        [list mos $dummy vdd {vdd vdd} vdd]] {
     row $items 1
 }
 
-set piece [generate $nfet w $mirror_w l $mirror_l nf $mirror_nf botc 0]
-set dummy [generate $nfet w $mirror_w l $mirror_l nf 1 botc 0 viagl 100]
+set piece [generate $nfet_lvt w $mirror_w l $mirror_l nf $mirror_nf botc 0]
+set dummy [generate $nfet_lvt w $mirror_w l $mirror_l nf 1 botc 0 viagl 100]
 set items [lindex [centroid [expr {2 * $mirror_pieces}] \
         [list mos $piece mirror [fingers $mirror_nf vss mirror] {}] \
         [list mos $piece mirror [fingers $mirror_nf vss out] {}] \

@@ -45,12 +45,20 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l23 lab=b}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l24 lab=tail}
-T {RL 15 kOhm, 2.85 / 130.5 from the offset budget: a and b near 0.36 V, low enough for the stage-2 tail at sf 1.62 V -20 C} 0 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RA W=2.85 L=130.5 model=res_high_po spiceprefix=X mult=1}
+T {RL 15 kOhm, 2.85 / 130.5 from the offset budget: a and b near 0.36 V, low enough for the stage-2 tail at sf 1.62 V -20 C. Drawn as two res_high_po_2p85 segments of 63.4, the model the layout extracts, with the same resistance at tt} 0 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 200 0 0 {name=RA0 L=63.4 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l25 lab=a}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l26 lab=ra1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB W=2.85 L=130.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l31 lab=b}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 100 200 0 0 {name=RA1 L=63.4 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 170 0 0 {name=l28 lab=ra1}
+C {devices/lab_pin.sym} 100 230 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l30 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 320 0 0 {name=RB0 L=63.4 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l31 lab=b}
+C {devices/lab_pin.sym} 0 350 0 0 {name=l32 lab=rb1}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l33 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 100 320 0 0 {name=RB1 L=63.4 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 290 0 0 {name=l34 lab=rb1}
+C {devices/lab_pin.sym} 100 350 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 80 320 0 0 {name=l36 lab=vss}

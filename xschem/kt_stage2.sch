@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 500 630 0 0 {name=lc15 lab=zero}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CC8 W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 0 {name=lc16 lab=out}
 C {devices/lab_pin.sym} 600 630 0 0 {name=lc17 lab=zero}
-C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=RZ W=1.41 L=20.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 200 0 0 {name=RZ L=19.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l39 lab=zero}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l40 lab=b}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l41 lab=vss}
