@@ -175,9 +175,18 @@ def test_failed_simulation_fails(tmp_path):
 def schematic_sizes(cell, name):
     text = (ROOT / "xschem" / f"{cell}.sch").read_text()
     match = re.search(rf"\{{name={name} ([^}}]*)\}}", text)
-    assert match, f"no {name} in {cell}.sch"
-    fields = dict(item.split("=", 1) for item in match.group(1).split())
-    return float(fields["W"]), float(fields["L"]), fields["model"]
+    if match:
+        fields = dict(item.split("=", 1) for item in match.group(1).split())
+        return float(fields["W"]), float(fields["L"]), fields["model"]
+
+    # a drawn resistor: series segments NAME0, NAME1 ... on a width-specific symbol
+    segments = [dict(item.split("=", 1) for item in found.split())
+                for found in re.findall(rf"\{{name={name}\d+ ([^}}]*)\}}", text)]
+    assert segments, f"no {name} in {cell}.sch"
+    models = {segment["model"] for segment in segments}
+    drawn = re.fullmatch(r"(res_high_po)_(\d+)p(\d+)", models.pop())
+    assert drawn and not models, f"{name} in {cell}.sch: segments of one width-specific res_high_po"
+    return float(f"{drawn[2]}.{drawn[3]}"), sum(float(segment["L"]) for segment in segments), drawn[1]
 
 
 def test_schematics_carry_the_budget_sizes(budget):
@@ -187,8 +196,12 @@ def test_schematics_carry_the_budget_sizes(budget):
              "stage-2 pair": ("kt_stage2", "MA"), "stage-2 mirror": ("kt_stage2", "MNA")}
     for block, (cell, name) in cells.items():
         width, length, model = schematic_sizes(cell, name)
-        assert (width, length) == (sizes[block]["width"], sizes[block]["length"]), block
+        assert width == sizes[block]["width"], block
         assert model == sizes[block]["device"], block
+        # RL is drawn on the width-specific model, whose own end resistance makes its
+        # segments, re-computed for the budget's resistance, add up to a few % less
+        tolerance = 0.05 if block == "RL" else 0
+        assert length == pytest.approx(sizes[block]["length"], rel=tolerance, abs=0), block
 
     generator = (ROOT / "design" / "gen_trimdac.py").read_text()
     unit = {key: float(re.search(rf"^{key} = ({NUMBER})$", generator, re.MULTILINE).group(1))
