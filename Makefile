@@ -38,7 +38,7 @@ layout:
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/kt_core.gds doc/img/kt_core_layout.png
 
-demo: all build/python.stamp
+demo: all layout build/python.stamp
 	signoff sim signoff/kurtrim.toml system --corner tt
 	@mkdir -p build/demo
 	python3 -m measure.plot_system build/signoff/kurtrim.sim.system/spec/system/tt/system.raw build/demo/system_tt.png

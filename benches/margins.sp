@@ -58,15 +58,31 @@ let out_error = v(out) - v(vref)
 echo "out_error_v = $&out_error"
 
 let tail1_vsd = v(vdd) - v(xcore.xstage1.tail)
-let pair_a = v(xcore.xstage1.tail) - v(xcore.a) - @m.xcore.xstage1.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let pair_b = v(xcore.xstage1.tail) - v(xcore.b) - @m.xcore.xstage1.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair_a_vsd = v(xcore.xstage1.tail) - v(xcore.a)
+let pair_b_vsd = v(xcore.xstage1.tail) - v(xcore.b)
+let pair_a_vdsat = @m.xcore.xstage1.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair_b_vdsat = @m.xcore.xstage1.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair_a = pair_a_vsd - pair_a_vdsat
+let pair_b = pair_b_vsd - pair_b_vdsat
 let pair1_sat = pair_a
 if pair_b < pair_a
   let pair1_sat = pair_b
 end
 let tail2_vsd = v(vdd) - v(xcore.xstage2.tail)
-let mirror_sat = v(xcore.xstage2.tail) - v(xcore.xstage2.mirror) - @m.xcore.xstage2.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let out_sat = v(xcore.xstage2.tail) - v(out) - @m.xcore.xstage2.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let mirror_vsd = v(xcore.xstage2.tail) - v(xcore.xstage2.mirror)
+let out_vsd = v(xcore.xstage2.tail) - v(out)
+let mirror_vdsat = @m.xcore.xstage2.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let out_vdsat = @m.xcore.xstage2.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let mirror_sat = mirror_vsd - mirror_vdsat
+let out_sat = out_vsd - out_vdsat
+echo "pair_a_vsd_v = $&pair_a_vsd"
+echo "pair_a_vdsat_v = $&pair_a_vdsat"
+echo "pair_b_vsd_v = $&pair_b_vsd"
+echo "pair_b_vdsat_v = $&pair_b_vdsat"
+echo "stage2_mirror_vsd_v = $&mirror_vsd"
+echo "stage2_mirror_vdsat_v = $&mirror_vdsat"
+echo "stage2_out_vsd_v = $&out_vsd"
+echo "stage2_out_vdsat_v = $&out_vdsat"
 echo "tail1_vsd_v = $&tail1_vsd"
 echo "pair1_sat_v = $&pair1_sat"
 echo "tail2_vsd_v = $&tail2_vsd"

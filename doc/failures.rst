@@ -150,3 +150,11 @@ The first assignment of DAC units to array sites sorted them by distance
 from the centre, which put the 32 units of bit 5 in two columns. The units
 are now assigned by interleaving the bits, so bits 1 to 5 all have their
 centroid at the centre of the array.
+
+Cf in one row of MIM units
+--------------------------
+
+Drawn as two columns in one row, Cf stopped the layout script: with a single
+row the kit's MIM generator draws no metal4 of the top plate up to the
+array's edge, so the script found no top-plate stub to strap. Cf is drawn as
+one column of two units, which leaves the script unchanged.

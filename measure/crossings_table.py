@@ -28,7 +28,7 @@ def read_values(path):
             if len(fields) != len(COLUMNS):
                 raise TableError(f"{path}:{number} has {len(fields)} fields, not {len(COLUMNS)}")
             row, where, value, unit, netlist = fields
-            corner = where.split()[0] if where.strip() else ""
+            corner = where.split()[0].rstrip(",") if where.strip() else ""
             if not corner:
                 raise TableError(f"{path}:{number} names no corner")
             try:

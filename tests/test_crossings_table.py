@@ -17,6 +17,7 @@ def test_values_by_corner():
     assert rows["transimpedance"]["values"] == {"fs_1v98_hot_rlow": [173.73], "sf_1v62_cold_rhigh": [223.08]}
     assert rows["offset_after_trim"]["values"]["fs_1v98_hot_rlow"] == [0.25, -0.4]
     assert rows["trim_ends_offset"]["values"] == {"sf_1v62_cold_rhigh": [0.3, 0.2]}
+    assert rows["margin_untrimmed_sigma"]["values"] == {"sf_1v62_cold_rhigh": [1.25]}
 
 
 def test_cells_give_one_value_or_a_range():

@@ -53,51 +53,69 @@ The slicer is an inverter whose input x is coupled to a plate through a 1 pF Cs.
 
 ## Results
 
-Every figure below comes from the schematic (the xschem leaf cells with their estimated wire loads, and the SPICE levels above them) in the run `signoff run signoff/kurtrim.toml` of `make check`, whose table is written to `build/signoff/kurtrim/spec/table.md`. No layout has been drawn yet, so no figure comes from an extracted layout, and the model rows are not built. Rows with samples give the worst of the fixed-seed mismatch runs.
+The sign-off figures come from `make check`, whose run `signoff run signoff/kurtrim.toml` simulates kt_core from its Magic extraction (capacitance only) and kt_bias and kt_switches from their schematics with estimated wire loads. Its table is written to `build/signoff/kurtrim/spec/table.md`. signoff labels these rows "on the schematic" because two blocks are still schematics, while each run's `cells.spice` holds kt_core as extracted by Magic. The schematic column comes from `signoff sim signoff/kurtrim.toml tia_ac tia_noise tia_loop system trim_ends linear_range --schematic`, run on the same sources. The model rows are not built, so no figure comes from the model. Rows with seeds give the worst of the fixed-seed mismatch runs.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Transimpedance at 1 kHz | 150 to 250 kOhm | 199.8 | 221.0 | 177.0 |
-| -3 dB bandwidth | at least 150 kHz | 322 | 252 | 396 |
-| Input noise, 100 Hz to 100 kHz | at most 250 pA rms | 99.6 | 87.1 | 117.6 |
-| Input noise at typical (stretch) | at most 130 pA rms | 99.6 | | |
-| Phase margin | at least 50 deg | 80.4 | 96.3 | 64.7 |
-| Trim range up, 30 seeds | at least 20 mV | 26.4 | 24.2 | 28.7 |
-| Trim range down, 30 seeds | at least 20 mV | 27.1 | 24.9 | 29.5 |
-| Calibration time, 3 seeds | at most 1000 us | 555 | 555 | 555 |
-| Output offset after trim, 3 seeds | at most 1 mV | 0.28 | 0.38 | 0.38 |
-| Pulse transimpedance after calibration | 150 to 250 kOhm | 200.2 | 221.5 | 176.2 |
-| Supply current after calibration | at most 250 uA | 111.1 | | |
-| Offset at -20 and 85 C after a trim at 27 C, 30 seeds (stretch) | at most 1.5 mV | 0.56 | | |
+| Row | Limit | tt sch | tt ext | slow_cold sch | slow_cold ext | fast_hot sch | fast_hot ext |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 1 kHz | 150 to 250 kOhm | 195.3 | 195.3 | 216.8 | 216.8 | 172.7 | 172.7 |
+| -3 dB bandwidth | at least 150 kHz | 334 | 322 | 265 | 255 | 404 | 391 |
+| Input noise, 100 Hz to 100 kHz, worst of three codes | at most 250 pA rms | 109.7 | 109.8 | 94.8 | 94.9 | 128.8 | 129.0 |
+| Input noise at typical (stretch) | at most 130 pA rms | 109.7 | 109.8 | | | | |
+| Phase margin | at least 50 deg | 70.2 | 69.9 | 83.4 | 82.6 | 58.7 | 58.6 |
+| Trim range up, 30 seeds | at least 20 mV | | 25.0 | | 21.8 | | 27.4 |
+| Trim range down, 30 seeds | at least 20 mV | | 25.8 | | 22.4 | | 28.3 |
+| Calibration time, 3 seeds | at most 1000 us | 555 | 555 | 555 | 555 | 555 | 555 |
+| Output offset after trim, 3 seeds | at most 1 mV | 0.29 | 0.34 | 0.40 | 0.35 | 0.14 | 0.40 |
+| Pulse transimpedance after calibration | 150 to 250 kOhm | 195.7 | 195.7 | 217.3 | 217.3 | 172.9 | 173.0 |
+| Supply current after calibration | at most 250 uA | 108.2 | 108.4 | | | | |
+| Offset at -20 and 85 C after a trim at 27 C, 30 seeds (stretch) | at most 1.5 mV | | 0.73 | | | | |
+| Offset after trim from +15 and -15 mV planted (project row) | at most 1 mV | 0.53 | 0.56 | 0.41 | 0.42 | 0.10 | 0.13 |
+| Slicer comparison point against vref (project row) | within 5 mV | | 0.36 | | 0.24 | | 0.66 |
+| Slicer comparison point, 5 seeds (project row) | within 5 mV | | | | | | 0.72 |
 
-The drift row is stated at typical only. Its bench also runs at the other two corners, outside CI (`signoff sim signoff/kurtrim.toml drift --corner NAME --samples 0`, schematic, no mismatch): 0.16 mV at slow_cold and 1.28 mV at fast_hot, where the offset at 85 C is the larger.
+The drift row is stated at typical only. Its bench also runs at the other two corners outside CI (`signoff sim signoff/kurtrim.toml drift --corner slow_cold,fast_hot --samples 0`, extracted core, no mismatch): 0.38 mV at slow_cold and 0.47 mV at fast_hot.
 
-The design margins are printed by the same run but gate nothing:
+kt_core alone, closed through its feedback network, is signed off as a drawn block by `signoff run signoff/kt_core.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and a transimpedance of 194.6, 215.6 and 172.1 kOhm at tt, slow_cold and fast_hot on the extracted layout.
 
-| Margin | Target | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| A0 with `out` at the trip point | at least 56 dB | 56.9 | 59.2 | 49.2 |
-| Slicer trip point | 0.4 to 0.6 V | 0.509 | 0.517 | 0.492 |
-| Stage-1 tail Vsd | at least 0.2 V | 0.96 | 0.60 | 1.34 |
-| Stage-2 tail Vsd | at least 0.2 V | 0.71 | 0.34 | 1.10 |
-| Untrimmed offset, sigma of 30 seeds | at most 1.4 mV | 1.13 | | |
+The same rows and the design margins also run at seven crossings of the specification's ranges (`signoff/crossings.toml`, see `doc/crossings.rst`), where every row is met.
+
+The design margins are printed by the same run and gate nothing (stretch rows, from the leaf schematics, because the margins bench reads each device's own operating point):
+
+| Margin | Target | tt | slow_cold | fast_hot | worst crossing |
+|---|---|---|---|---|---|
+| A0 with `out` at vref | at least 40 dB | 53.8 | 55.8 | 50.6 | 49.1 (ff_1v62_hot_rlow) |
+| Stage-1 tail Vsd | at least 0.3 V | 0.75 | 0.41 | 1.11 | 0.36 (sf_1v62_cold_rhigh) |
+| Stage-1 pair Vsd - Vdsat | at least 0.1 V | 0.59 | 0.74 | 0.42 | 0.32 (ff_1v98_hot_rhigh) |
+| Stage-2 tail Vsd | at least 0.3 V | 0.71 | 0.40 | 1.04 | 0.36 (sf_1v62_cold_rhigh) |
+| Stage-2 mirror side Vsd - Vdsat | at least 0.1 V | 0.42 | 0.53 | 0.29 | 0.19 (fs_1v98_hot_rlow) |
+| Stage-2 `out` side Vsd - Vdsat | at least 0.1 V | 0.46 | 0.61 | 0.29 | 0.23 (ff_1v62_hot_rlow) |
+| Untrimmed offset, sigma of 30 seeds | at most 1.4 mV | 1.25 | | | |
+| Photocurrent at 1% compression (aim) | at least 2 uA | 2.58 | 3.07 | 1.75 | 1.34 (ff_1v62_hot_rlow) |
+
+The linear range is limited by the stage-2 headroom at the hot corners with a fast PMOS. The 1 uA pulse of the whole-circuit bench stays within it at every corner and crossing, and a wider range waits for a change of topology or the ambient-light DAC.
 
 ## Offset budget
 
-`design/offset_budget.py` works the specification's offset expression with Pelgrom coefficients that it extracts from the kit's own mismatch models (one ngspice netlist of device pairs, fixed seed), and the operating points of the sized circuit at each corner. The sizes of the pair, the loads, the stage-2 mirror and the DAC units in the schematics come from it, while the stage-2 pair is set by the open-loop gain and only checked. Its figures below come from the run `python3 design/offset_budget.py` (also the budget bench of `make check`), on the kit's device models and not on our schematics:
+`design/offset_budget.py` works the specification's offset expression with Pelgrom coefficients that it extracts from the kit's own mismatch models (one ngspice netlist of device pairs, fixed seed), and the operating points of the sized circuit at each corner. The sizes of the pair, the loads, the stage-2 mirror and the DAC units in the schematics come from it, while the stage-2 pair is set by the headroom and only checked. Its figures below come from the run `python3 design/offset_budget.py` (also the budget bench of `make check`), on the kit's device models and not on our schematics:
 
 | Term (input-referred sigma) | tt | slow_cold | fast_hot | Target |
 |---|---|---|---|---|
-| Pair dVth | 1.106 mV | 1.106 mV | 1.106 mV | 1.2 mV |
-| RL mismatch | 0.175 mV | 0.162 mV | 0.191 mV | 0.3 mV |
-| Pair d(W/L) | 0.080 mV | 0.074 mV | 0.088 mV | 0.3 mV |
-| Stage 2 through stage 1 | 0.067 mV | 0.055 mV | 0.084 mV | 0.4 mV |
-| Total | 1.125 mV | 1.122 mV | 1.129 mV | 1.4 mV |
-| Trim step 2 Iu / gm1 | 0.864 mV | 0.801 mV | 0.946 mV | 0.69 to 0.98 mV |
+| Pair dVth | 1.104 mV | 1.104 mV | 1.104 mV | 1.2 mV |
+| RL mismatch | 0.143 mV | 0.124 mV | 0.161 mV | 0.3 mV |
+| Pair d(W/L) | 0.029 mV | 0.025 mV | 0.033 mV | 0.3 mV |
+| Stage 2 through stage 1 | 0.114 mV | 0.090 mV | 0.147 mV | 0.4 mV |
+| Total | 1.120 mV | 1.115 mV | 1.126 mV | 1.4 mV |
+| Trim step 2 Iu / gm1 | 0.818 mV | 0.713 mV | 0.925 mV | 0.69 to 0.98 mV |
 
-The 30 seeds of trim_range at typical give a sigma of 1.132 mV for the untrimmed offset on the schematic, a ratio of 1.006 to the budget's total. The sign-off run holds that ratio between 1/1.5 and 1.5 as a goal.
+The 30 seeds of trim_range at typical give a sigma of 1.246 mV for the untrimmed offset on the extracted core, a ratio of 1.113 to the budget's total (budget bench 1.1196 mV). The sign-off run holds that ratio between 1/1.5 and 1.5 as a goal.
 
-The demo run (`make demo`, schematic at typical) calibrates and then amplifies a 1 uA pulse:
+## Layout
+
+kt_core is drawn by `layout/kt_core.tcl`, a Magic script that places the kit's own device generators and draws every wire itself (`make layout`, into `build/layout/`). It is 155,934 um2 (about 708 by 220 um). The stage-1 pair is a common centroid of two pieces a side with dummies, RL a and b are interdigitated with end dummies, the stage-2 pair is a two-row common centroid whose dummies tie its n-well to vdd, and the lvt mirror is A B B A with end dummies. The 64 DAC unit stacks sit in an array inside a ring of dummy units, with bits 1 to 5 centred on the array. Cc and Cf are arrays of MIM units and Rf is six segments with end dummies. The routing of a and b is not symmetric (about 0.4 and 0.46 pF), which does not move the static offset.
+
+![kt_core layout](doc/img/kt_core_layout.png)
+
+The demo run (`make demo`, extracted core at typical) calibrates and then amplifies a 1 uA pulse:
 
 ![whole circuit at typical](doc/img/system_tt.png)
 
@@ -105,16 +123,18 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with `vlnggen`, xschem, Verilator, Icarus Verilog, Python 3 with pip, and the SKY130 kit under `$PDK_ROOT`. `signoff` judges what the project builds. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with `vlnggen`, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, and the SKY130 kit under `$PDK_ROOT`. `signoff` judges what the project builds. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Two commands do all the set-up and the work:
+These commands do all the set-up and the work:
 
 ```
-make demo     # builds the netlists and the logic library, runs the whole circuit at typical, writes build/demo/system_tt.png
-make check    # the same build, then the Python tests, then signoff run signoff/kurtrim.toml
+make demo       # builds the netlists, the layout and the logic library, runs the whole circuit at typical, writes build/demo/system_tt.png
+make check      # the same build, the Python tests, then signoff run on signoff/kurtrim.toml, signoff/kt_core.toml and signoff/crossings.toml
+make crossings  # the crossings run alone, and the table of doc/crossings.rst
+make picture    # the layout picture doc/img/kt_core_layout.png
 ```
 
-Both install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`.
+They install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`. A whole `make check` took about 18 minutes on 8 cores here.
 
 ## Layout of the repository
 
@@ -122,10 +142,11 @@ Both install the Python packages of `requirements.txt` first. CI runs `.ci/run`,
 |---|---|
 | `xschem/` | leaf cells: kt_bias, kt_stage1, kt_stage2, kt_trimdac (typed out by `design/gen_trimdac.py`), kt_feedback, kt_switches |
 | `spice/` | kt_core and kurtrim, the SPICE levels above the leaves |
+| `layout/` | the Magic script that draws kt_core, and the script of its picture |
 | `rtl/` | kurtrim_sar, the trim search |
 | `benches/` | ngspice decks, and the d_cosim wrapper of the logic in `benches/cosim/` |
-| `measure/` | post scripts that turn raw files into figures |
+| `measure/` | post scripts that turn raw files into figures, and the crossing table |
 | `design/` | offset budget and the DAC schematic generator |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (kurtrim, kt_core, crossings), the locked limits and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, plots |
+| `doc/` | design review, design failures, crossings, plots |
