@@ -424,17 +424,23 @@ proc chain {tops bottoms start end segments name} {
     }
 }
 
+# tail units in one row, the first one tying the well
+proc tail_row {w l nf count net} {
+    global pfet
+    set tail [generate $pfet w $w l $l nf $nf botc 0]
+    set tail_tap [generate $pfet w $w l $l nf $nf botc 0 viagl 100]
+    set items [list [list mos $tail_tap vbp [fingers $nf vdd $net] vdd]]
+    for {set k 1} {$k < $count} {incr k} { lappend items [list mos $tail vbp [fingers $nf vdd $net] {}] }
+    row $items 1
+}
+
 load kt_core
 file mkdir $build
 set block_x 0
 
 # stage 1
 start_block
-set tail [generate $pfet w $tail1_w l $tail1_l nf $tail1_nf botc 0]
-set tail_tap [generate $pfet w $tail1_w l $tail1_l nf $tail1_nf botc 0 viagl 100]
-set items [list [list mos $tail_tap vbp [fingers $tail1_nf vdd tail] vdd]]
-for {set k 1} {$k < $tail1_count} {incr k} { lappend items [list mos $tail vbp [fingers $tail1_nf vdd tail] {}] }
-row $items 1
+tail_row $tail1_w $tail1_l $tail1_nf $tail1_count tail
 
 set piece [generate $pfet_lvt w $pair_w l $pair_l nf $pair_nf botc 0]
 set dummy [generate $pfet_lvt w $pair_w l $pair_l nf 1 botc 0 viagl 100]
@@ -469,11 +475,7 @@ finish_block
 
 # stage 2 with Cc and Rz
 start_block
-set tail [generate $pfet w $tail2_w l $tail2_l nf $tail2_nf botc 0]
-set tail_tap [generate $pfet w $tail2_w l $tail2_l nf $tail2_nf botc 0 viagl 100]
-set items [list [list mos $tail_tap vbp [fingers $tail2_nf vdd tail2] vdd]]
-for {set k 1} {$k < $tail2_count} {incr k} { lappend items [list mos $tail vbp [fingers $tail2_nf vdd tail2] {}] }
-row $items 1
+tail_row $tail2_w $tail2_l $tail2_nf $tail2_count tail2
 
 set piece [generate $pfet_lvt w $pair2_w l $pair2_l nf $pair2_nf botc 0]
 set dummy [generate $pfet_lvt w $pair2_w l $pair2_l nf 1 botc 0 viagl 100]
