@@ -424,6 +424,16 @@ proc chain {tops bottoms start end segments name} {
     }
 }
 
+# series resistor segments from one net to another, with a dummy at each end
+proc resistor_row {w l segments from to name} {
+    set tops {vss}
+    set bottoms {vss}
+    chain tops bottoms $from $to $segments $name
+    lappend tops vss
+    lappend bottoms vss
+    row [list [list res [generate [hipo $w] w $w l $l nx [expr {$segments + 2}] viagl 100] $tops $bottoms vss]]
+}
+
 # tail units in one row, the first one tying the well
 proc tail_row {w l nf count net} {
     global pfet
@@ -494,12 +504,7 @@ set items [lindex [centroid [expr {2 * $mirror_pieces}] \
         [list mos $dummy vss {vss vss} vss]] 0]
 row $items 1
 
-set tops {vss}
-set bottoms {vss}
-chain tops bottoms b zero $rz_segments rz
-lappend tops vss
-lappend bottoms vss
-row [list [list res [generate [hipo $rz_w] w $rz_w l $rz_l nx [expr {$rz_segments + 2}] viagl 100] $tops $bottoms vss]]
+resistor_row $rz_w $rz_l $rz_segments b zero rz
 
 row [list [list mim [generate $mim w $cc_side l $cc_side nx $cc_columns ny $cc_rows] out zero]]
 finish_block
@@ -584,12 +589,7 @@ finish_block
 
 # feedback network
 start_block
-set tops {vss}
-set bottoms {vss}
-chain tops bottoms out fb $rf_segments rf
-lappend tops vss
-lappend bottoms vss
-row [list [list res [generate [hipo $rf_w] w $rf_w l $rf_l nx [expr {$rf_segments + 2}] viagl 100] $tops $bottoms vss]]
+resistor_row $rf_w $rf_l $rf_segments out fb rf
 row [list [list mim [generate $mim w $cf_side l $cf_side nx $cf_columns ny $cf_rows] out fb]]
 finish_block
 
