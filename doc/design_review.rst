@@ -147,8 +147,7 @@ The crossing corners are those of ``signoff/crossings.toml``.
        n-well on vdd, and RL lowered to 15 kOhm. The body effect then raises
        Vsg2 most where the supply is high and the PMOS fast, which narrows
        the spread of the stage-2 source node. The mirror-side margin (Vsd
-       minus Vdsat) went from -0.08 V to 0.20 V there, and A0 with out at
-       vref from 42.8 dB to 49.5 dB.
+       minus Vdsat) went from -0.08 V to 0.19 V there, and A0 with out at vref from 42.8 dB to 49.2 dB (crossings run).
      - margins (stage2_mirror_sat_v, a0_vref_db) at every corner and
        crossing; offset_after_trim with three seeds at every crossing in
        signoff/crossings.toml
