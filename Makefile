@@ -5,7 +5,7 @@ CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists layout picture demo test check crossings clean
+.PHONY: all netlists layout picture demo test check crossings flow clean
 all: netlists cosim
 
 build/python.stamp: requirements.txt
@@ -57,6 +57,11 @@ crossings: all layout build/python.stamp
 	signoff run signoff/crossings.toml
 	python3 -m measure.crossings_table build/signoff/crossings/spec/values.csv doc/crossings_table.rst \
 	  --source "signoff run signoff/crossings.toml, run by make crossings"
+
+# kurtrim_sar through the stock ORFS flow, with its slack and violations
+flow:
+	rm -rf build/flow
+	python3 flow/run_flow.py --work build/flow
 
 clean:
 	rm -rf build

@@ -132,6 +132,7 @@ make demo       # builds the netlists, the layout and the logic library, runs th
 make check      # the same build, the Python tests, then signoff run on signoff/kurtrim.toml, signoff/kt_core.toml and signoff/crossings.toml
 make crossings  # the crossings run alone, and the table of doc/crossings.rst
 make picture    # the layout picture doc/img/kt_core_layout.png
+make flow       # kurtrim_sar through the stock ORFS flow on sky130hd into build/flow, with its slack and violations
 ```
 
 They install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`. A whole `make check` took about 18 minutes on 8 cores here.
@@ -144,6 +145,7 @@ They install the Python packages of `requirements.txt` first. CI runs `.ci/run`,
 | `spice/` | kt_core and kurtrim, the SPICE levels above the leaves |
 | `layout/` | the Magic script that draws kt_core, and the script of its picture |
 | `rtl/` | kurtrim_sar, the trim search |
+| `flow/` | the ORFS configuration and SDC of kurtrim_sar, and the script that runs the flow for its sign-off bench |
 | `benches/` | ngspice decks, and the d_cosim wrapper of the logic in `benches/cosim/` |
 | `measure/` | post scripts that turn raw files into figures, and the crossing table |
 | `design/` | offset budget and the DAC schematic generator |
