@@ -5,7 +5,7 @@ CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists layout picture demo test check crossings clean
+.PHONY: all netlists layout picture demo test check crossings budget clean
 all: netlists cosim
 
 build/python.stamp: requirements.txt
@@ -25,6 +25,13 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no netlist for $*" >&2; rm -f $@; exit 1; }
 
 include mk/cosim.mk
+
+# the offset budget reads the Pelgrom coefficients of its own extraction step
+build/pelgrom.json: design/pelgrom.py design/kit.py measure/rawfile.py | build/python.stamp
+	python3 design/pelgrom.py --out $@
+
+budget: build/pelgrom.json
+	python3 design/offset_budget.py --coefficients $<
 
 # Magic reports a script error and still exits 0, so test its log and the cell
 layout:

@@ -1,23 +1,19 @@
 #!/usr/bin/env python3
-"""Offset budget of the kurtrim input stage, from the kit's own mismatch models and operating points."""
+"""Offset budget of the kurtrim input stage, from the kit's Pelgrom coefficients and operating points."""
 
 # Offset of the resistor-loaded pair, from "Differential pair: offset, common-mode
 # gain and input range" (lecture notes, section on random offset):
 #   Vos = dVth + (Vov/2) (dR/R + d(W/L)/(W/L))
-# with Id/gm in place of Vov/2 in weak inversion. The DAC current also flows in
-# RL, so the resistor term is taken with the whole load current, (I_RL/gm1) dR/R.
-# Area terms and the mirror-load term of stage 2, from "Single-stage op-amp:
-# offset and noise" (lecture notes, lecture 31, section on offset):
-#   sigma^2 = A_vt^2/(W L) per pair, plus (gm3/gm1)^2 sigma_vt34^2 for the mirror
-# Stage 2 is referred to the input through the stage-1 gain gm1 RL.
+# with a Pelgrom area term sigma = A/sqrt(W L) for each pair. The mirror load of
+# stage 2 takes the place of RL, as in "Single-stage op-amp: offset and noise"
+# (lecture notes, lecture 31, section on offset), and stage 2 is referred to the
+# input through the stage-1 gain gm1 RL.
 
 import argparse
 import json
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -29,12 +25,10 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
+from kit import SimulationError, corner_library, device, library_path, run_ngspice, value, vector  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from measure import rawfile  # noqa: E402
-
-LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+COEFFICIENTS = ROOT / "build" / "pelgrom.json"
 
 
 @dataclass(frozen=True)
@@ -145,293 +139,100 @@ DAC_WIDTHS = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
 DAC_SWEEP = (0.5, 1.5, 0.02)
 
 
-@dataclass(frozen=True)
-class MismatchSet:
-    name: str
-    device: str
-    width: float
-    length: float
-    fingers: int
-    current_low: float
-    current_high: float
-    pairs: int
+# offset equation
 
-    @property
-    def is_pmos(self):
-        return self.device.startswith("pfet")
+def offset(dvth, vov, dr_over_r, dwl_over_wl):
+    """Signed input offset of a resistor-loaded pair for one set of mismatches.
+
+    dvth is side a minus side b, while dR and d(W/L) are side b minus side a, so every
+    positive term asks side a for more gate drive. Below strong inversion we pass
+    vov = 2 Id/gm.
+    """
+    return dvth + vov / 2 * (dr_over_r + dwl_over_wl)
 
 
-# Mismatch samples are drawn at the geometry each role is expected to end at.
-# ngspice copies the kit's binned models into every instance, and the netlist
-# expansion grows faster than linearly with the instance count (15 to 25 s for these
-# 800 transistors and 400 resistors on the shared machine), so most samples go to the
-# stage-1 pair, whose term dominates the total.
-MISMATCH_SETS = (
-    MismatchSet("pair_pfet_01v8", "pfet_01v8", 60.0, PAIR_LENGTH, 6, 1e-6, 1e-3, 50),
-    MismatchSet("pair_pfet_01v8_lvt", "pfet_01v8_lvt", 120.0, PAIR_LENGTH, 12, 1e-6, 1e-3, 160),
-    MismatchSet("stage2_pair", STAGE2_FLAVOUR, 300.0, STAGE2_PAIR_LENGTH, 30, 0.5e-6, 100e-6, 60),
-    MismatchSet("stage2_mirror", STAGE2_MIRROR_DEVICE, 100.0, STAGE2_MIRROR_LENGTH, 10, 0.5e-6, 100e-6, 50),
-    MismatchSet("dac_unit", "pfet_01v8", 4.0, DAC_SEGMENT_LENGTH, 1, 5e-9, 1e-6, 80),
-)
-MISMATCH_VDD = 1.8
-MISMATCH_VDS = 1.0
-SERVO_GAIN = 100
-RESISTOR_PAIRS = 200
-
-FAILED_WORDS = re.compile(
-    r"^\s*error|no convergence|simulation interrupted|aborted|singular matrix|timestep too small|"
-    r"could not find|unknown (?:model|subckt)",
-    re.IGNORECASE | re.MULTILINE)
+def rss(*sigmas):
+    """Sigma of a sum of independent terms."""
+    return math.sqrt(sum(sigma ** 2 for sigma in sigmas))
 
 
-class SimulationError(Exception):
+def rss_left(total, *sigmas):
+    """Sigma that is left for one more independent term, so that the rss stays at total."""
+    left = total ** 2 - sum(sigma ** 2 for sigma in sigmas)
+    return math.sqrt(left) if left > 0 else 0.0
+
+
+def pelgrom(coefficient, area):
+    """Sigma of the difference within a pair of devices of this area each."""
+    return coefficient / math.sqrt(area)
+
+
+def pelgrom_area(coefficient, sigma):
+    """Area of each device at which the pair's sigma comes down to sigma."""
+    return (coefficient / sigma) ** 2 if sigma > 0 else math.inf
+
+
+# Pelgrom coefficients, from design/pelgrom.py
+
+class CoefficientError(Exception):
     pass
 
 
-# kit access
+ROLES = {
+    "pair_pfet_01v8": "pfet_01v8",
+    "pair_pfet_01v8_lvt": "pfet_01v8_lvt",
+    "stage2_pair": STAGE2_FLAVOUR,
+    "stage2_mirror": STAGE2_MIRROR_DEVICE,
+    "dac_unit": "pfet_01v8",
+    "load": "res_high_po",
+}
+DEVICE_KEYS = ("width", "length", "a_vt", "a_vt_error", "a_beta", "a_beta_error")
+LOAD_KEYS = ("width", "length", "a_body", "a_body_error", "a_head", "a_head_error", "a_r", "a_r_error",
+             "resistance", "head_share")
 
-def library_path(pdk_root, pdk):
-    path = Path(pdk_root) / pdk / LIBRARY
+
+def is_positive(number):
+    return isinstance(number, (int, float)) and not isinstance(number, bool) and 0 < number < math.inf
+
+
+def read_coefficients(path, library):
     if not path.is_file():
-        raise SimulationError(f"kit library not found: {path}")
-    return path
-
-
-def section_lines(library, section, swaps=()):
-    """Lines of one section of the kit's library, with include paths made absolute.
-
-    The section is inlined rather than read with .lib, because ngspice's .lib takes
-    about 6 s to pick a section out of this file, against 0.2 s for the section's
-    own include files.
-    """
-    text = library.read_text()
-    match = re.search(rf"^\.lib\s+{section}\s*\n(.*?)^\.endl\s+{section}\b", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise SimulationError(f"{library}: no section {section}")
-    body = match.group(1)
-    for old, new in swaps:
-        if old not in body:
-            raise SimulationError(f"{library}: section {section} does not include {old}")
-        body = body.replace(old, new)
-
-    lines = []
-    for line in body.splitlines():
-        include = re.match(r"\s*\.include\s+(\S+)", line)
-        if include:
-            target = library.parent / include.group(1)
-            if not target.is_file():
-                raise SimulationError(f"{library}: section {section} needs {target}, which is missing")
-            lines.append(f".include {target}")
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    return lines
-
-
-def corner_library(library, corner):
-    """The corner's process section with its resistor and capacitor files swapped in."""
-    rescap_res = "typical" if corner.res == "nom" else corner.res
-    rescap_cap = "typical" if corner.cap == "nom" else corner.cap
-    swaps = (
-        ("parameters_res_nom.spice", f"parameters_res_{corner.res}.spice"),
-        ("parameters_cap_nom.spice", f"parameters_cap_{corner.cap}.spice"),
-        ("res_typical__cap_typical", f"res_{rescap_res}__cap_{rescap_cap}"),
-    )
-    return section_lines(library, corner.process, swaps)
-
-
-# ngspice
-
-def run_ngspice(workdir, name, deck_lines, seed, outputs):
-    deck = workdir / f"{name}.cir"
-    deck.write_text("\n".join(deck_lines) + "\n.end\n")
-
-    # The seed must be set before the deck is read, because the kit draws its
-    # mismatch while the netlist is expanded. rndseed in .spiceinit did not give
-    # repeatable draws, so a runner sets the seed and then sources the deck.
-    runner = workdir / f"run_{name}.cir"
-    runner.write_text(f"* {name} runner\n.control\nset num_threads=1\nsetseed {seed}\n"
-                      f"source {deck}\n.endc\n.end\n")
-    for output in outputs:
-        (workdir / output).unlink(missing_ok=True)
-
-    # Our own start-up file, so that a caller's .spiceinit (an HSPICE
-    # compatibility mode, say) cannot change how the kit's mismatch is drawn.
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(workdir))
-
+        raise CoefficientError(f"{path}: no Pelgrom coefficients, run design/pelgrom.py first")
     try:
-        result = subprocess.run(["ngspice", "-b", str(runner)], cwd=workdir, capture_output=True, text=True,
-                                env=environment)
-    except OSError as error:
-        raise SimulationError(f"ngspice run {name} could not start: {error}") from None
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    failed = FAILED_WORDS.search(log)
-    if result.returncode != 0 or failed:
-        if failed:
-            start = log.rfind("\n", 0, failed.start()) + 1
-            end = log.find("\n", failed.end())
-            reason = log[start:end if end >= 0 else None].strip()[:160]
-        else:
-            reason = f"exit code {result.returncode}"
-        raise SimulationError(f"ngspice run {name} failed: {reason} (log in {workdir / (name + '.log')})")
-    plots = {}
-    for output in outputs:
-        try:
-            plots[output] = rawfile.read(workdir / output)[0]
-        except rawfile.RawFileError as error:
-            raise SimulationError(f"ngspice run {name}: {error}") from None
-    return plots
+        extraction = json.loads(path.read_text())
+    except (UnicodeDecodeError, ValueError) as error:
+        raise CoefficientError(f"{path}: garbled Pelgrom coefficients ({error})") from None
+    if not isinstance(extraction, dict) or not isinstance(extraction.get("coefficients"), dict):
+        raise CoefficientError(f"{path}: garbled Pelgrom coefficients (no 'coefficients' table)")
+    if extraction.get("kit") != str(library):
+        raise CoefficientError(f"{path}: extracted from {extraction.get('kit')}, not from {library}")
+    for key, kind in (("seed", int), ("section", str), ("temperature", (int, float))):
+        if not isinstance(extraction.get(key), kind):
+            raise CoefficientError(f"{path}: garbled Pelgrom coefficients (no {key})")
+
+    for role, model in ROLES.items():
+        entry = extraction["coefficients"].get(role)
+        if not isinstance(entry, dict):
+            raise CoefficientError(f"{path}: no Pelgrom coefficients for {role}")
+        if entry.get("device") != model:
+            raise CoefficientError(f"{path}: {role} was drawn on {entry.get('device')}, the budget needs {model}")
+        for key in LOAD_KEYS if role == "load" else DEVICE_KEYS:
+            if not is_positive(entry.get(key)):
+                raise CoefficientError(f"{path}: garbled Pelgrom coefficients ({role} {key} is {entry.get(key)!r})")
+        if not is_positive(entry.get("pairs")) or entry["pairs"] < 2 or entry["pairs"] != int(entry["pairs"]):
+            raise CoefficientError(f"{path}: garbled Pelgrom coefficients ({role} pairs is {entry.get('pairs')!r})")
+    return extraction
 
 
-def device(instance, model):
-    return f"@m.{instance}.msky130_fd_pr__{model}"
-
-
-def vector(plot, name):
-    if not plot.has(name):
-        raise SimulationError(f"{plot.path}: no vector {name} in plot '{plot.plotname}'")
-    try:
-        return plot.vector(name)
-    except rawfile.RawFileError as error:
-        raise SimulationError(str(error)) from None
-
-
-def value(plot, name):
-    return float(vector(plot, name)[0])
-
-
-# mismatch extraction
-
-def sample_pairs(sample, override):
-    return override or sample.pairs
-
-
-def mismatch_deck(library_lines, override):
-    lines = ["* kurtrim mismatch samples, tt_mm", *library_lines, ".temp 27",
-             f"vdd vdd 0 {MISMATCH_VDD}",
-             f"vfixp fixp 0 {MISMATCH_VDD - MISMATCH_VDS}",
-             f"vfixn fixn 0 {MISMATCH_VDS}"]
-    saves = []
-    controls = []
-
-    # Each device is held at a forced drain current and a fixed drain voltage by
-    # a gate servo, so DIBL does not leak into the threshold difference.
-    for set_index, sample in enumerate(MISMATCH_SETS):
-        control = f"vctl{set_index}"
-        lines.append(f"{control} ctl{set_index} 0 1")
-        controls.append((control, sample.current_high / sample.current_low))
-        for number in range(2 * sample_pairs(sample, override)):
-            tag = f"{set_index}_{number}"
-            if sample.is_pmos:
-                lines.append(f"xm{tag} d{tag} g{tag} vdd vdd sky130_fd_pr__{sample.device} "
-                             f"w={sample.width} l={sample.length} nf={sample.fingers}")
-                lines.append(f"gi{tag} d{tag} 0 ctl{set_index} 0 {sample.current_low}")
-                lines.append(f"es{tag} g{tag} fixp d{tag} fixp {SERVO_GAIN}")
-            else:
-                lines.append(f"xm{tag} d{tag} g{tag} 0 0 sky130_fd_pr__{sample.device} "
-                             f"w={sample.width} l={sample.length} nf={sample.fingers}")
-                lines.append(f"gi{tag} vdd d{tag} ctl{set_index} 0 {sample.current_low}")
-                lines.append(f"es{tag} g{tag} fixn d{tag} fixn {SERVO_GAIN}")
-            saves.append(f"{device('xm' + tag, sample.device)}[gm]")
-
-    width, length = RL_REFERENCE
-    for number in range(2 * RESISTOR_PAIRS):
-        lines.append(f"ir{number} 0 r{number} {RL_PROBE_CURRENT}")
-        lines.append(f"xr{number} r{number} 0 0 sky130_fd_pr__res_high_po w={width} l={length}")
-
-    for start in range(0, len(saves), 8):
-        lines.append(".save " + " ".join(saves[start:start + 8]))
-    lines.append(".save all")
-    lines += [".control", "op", "write mismatch_low.raw"]
-    lines += [f"alter {control} dc={ratio}" for control, ratio in controls]
-    lines += ["op", "write mismatch_high.raw", ".endc"]
-    return lines
-
-
-def sigma_with_error(samples):
-    samples = np.asarray(samples)
-    sigma = float(np.std(samples, ddof=1))
-    return sigma, sigma / math.sqrt(2 * (len(samples) - 1))
-
-
-def extract_mismatch(plots, override):
-    low, high = plots["mismatch_low.raw"], plots["mismatch_high.raw"]
-    results = {}
-    for set_index, sample in enumerate(MISMATCH_SETS):
-        pairs = sample_pairs(sample, override)
-
-        def gate_drive(plot, number):
-            gate = value(plot, f"g{set_index}_{number}")
-            return MISMATCH_VDD - gate if sample.is_pmos else gate
-
-        def over_drive_scale(plot, current):
-            gm = [value(plot, f"{device(f'xm{set_index}_{number}', sample.device)}[gm]")
-                  for number in range(2 * pairs)]
-            return current / float(np.mean(gm))
-
-        scale_low = over_drive_scale(low, sample.current_low)
-        scale_high = over_drive_scale(high, sample.current_high)
-        vth_steps, beta_steps = [], []
-        for pair in range(pairs):
-            first, second = 2 * pair, 2 * pair + 1
-            step_low = gate_drive(low, first) - gate_drive(low, second)
-            step_high = gate_drive(high, first) - gate_drive(high, second)
-
-            # At a forced current dVgs = dVth - (Id/gm) dbeta/beta, so two currents
-            # with different Id/gm separate the two. The kit varies only the
-            # threshold, so the current-factor part found here comes from the
-            # model's mobility, which depends on the threshold.
-            beta_step = (step_low - step_high) / (scale_high - scale_low)
-            vth_steps.append(step_low + scale_low * beta_step)
-            beta_steps.append(beta_step)
-        area_root = math.sqrt(sample.width * sample.length)
-        vth_sigma, vth_error = sigma_with_error(vth_steps)
-        beta_sigma, beta_error = sigma_with_error(beta_steps)
-        results[sample.name] = {
-            "device": sample.device,
-            "width": sample.width,
-            "length": sample.length,
-            "pairs": pairs,
-            "a_vt": vth_sigma * area_root,
-            "a_vt_error": vth_error * area_root,
-            "a_beta": beta_sigma * area_root,
-            "a_beta_error": beta_error * area_root,
-            "id_over_gm": [scale_low, scale_high],
-        }
-
-    width, length = RL_REFERENCE
-    heads, bodies = [], []
-    for number in range(2 * RESISTOR_PAIRS):
-        top = value(low, f"r{number}")
-        middle = value(low, f"xr{number}.rb")
-        heads.append((top - middle) / RL_PROBE_CURRENT)
-        bodies.append(middle / RL_PROBE_CURRENT)
-    heads, bodies = np.array(heads), np.array(bodies)
-    totals = heads + bodies
-
-    def relative_steps(values):
-        return (values[0::2] - values[1::2]) / float(np.mean(values))
-
-    body_sigma, body_error = sigma_with_error(relative_steps(bodies))
-    head_sigma, head_error = sigma_with_error(relative_steps(heads))
-    total_sigma, total_error = sigma_with_error(relative_steps(totals))
-    area_root = math.sqrt(width * length)
-    results["load"] = {
-        "device": "res_high_po",
-        "width": width,
-        "length": length,
-        "pairs": RESISTOR_PAIRS,
-        "a_body": body_sigma * area_root,
-        "a_body_error": body_error * area_root,
-        "a_head": head_sigma * math.sqrt(width),
-        "a_head_error": head_error * math.sqrt(width),
-        "a_r": total_sigma * area_root,
-        "a_r_error": total_error * area_root,
-        "resistance": float(np.mean(totals)),
-        "head_share": float(np.mean(heads) / np.mean(totals)),
-    }
-    return results
+def widened(coefficients):
+    """Coefficients raised by one standard error, so that sizes hold for a fresh seed too."""
+    result = {}
+    for name, entry in coefficients.items():
+        entry = dict(entry)
+        for key in [key for key in entry if f"{key}_error" in entry]:
+            entry[key] += entry[f"{key}_error"]
+        result[name] = entry
+    return result
 
 
 # sizing probes, pass 1
@@ -591,11 +392,6 @@ def dac_point(curve, current):
 
 # sizes
 
-def area_for(variance_area, allowed):
-    """Area at which a variance of variance_area / area fits in what is allowed."""
-    return variance_area / allowed if allowed > 0 else math.inf
-
-
 def snap_near(size):
     """Drawn size on the kit's 5 nm grid, in half microns from 1 um up."""
     return round(size * 2) / 2 if size >= 1.0 else max(0.42, round(size * 200) / 200)
@@ -608,10 +404,11 @@ def choose_pairs(coefficients, probes):
         coefficient = coefficients[f"pair_{flavour}"]
         for fingers in PAIR_FINGERS[flavour]:
             area = fingers * PAIR_FINGER_WIDTH * PAIR_LENGTH
-            scale = max(probes[name]["pairs"][(flavour, fingers)]["id"]
-                        / probes[name]["pairs"][(flavour, fingers)]["gm"] for name in probes)
-            vth_area = (coefficient["a_vt"] / TARGETS["pair_vth"]) ** 2
-            beta_area = (scale * coefficient["a_beta"] / TARGETS["pair_beta"]) ** 2
+            # Id/gm in place of Vov/2, at the corner where it is largest
+            vov = max(2 * probes[name]["pairs"][(flavour, fingers)]["id"]
+                      / probes[name]["pairs"][(flavour, fingers)]["gm"] for name in probes)
+            vth_area = pelgrom_area(offset(coefficient["a_vt"], vov, 0, 0), TARGETS["pair_vth"])
+            beta_area = pelgrom_area(offset(0, vov, 0, coefficient["a_beta"]), TARGETS["pair_beta"])
             if area >= max(vth_area, beta_area):
                 chosen[flavour] = {"fingers": fingers, "width": fingers * PAIR_FINGER_WIDTH,
                                    "length": PAIR_LENGTH, "required_area": max(vth_area, beta_area)}
@@ -633,13 +430,26 @@ def unit_current(gm_slow):
     return math.ceil(step * gm_slow / 2 / 1e-9 - 1e-6) * 1e-9
 
 
-def resistor_sigma(load, fit, width, length):
-    """Sigma of dR/R between the two loads, body and head terms."""
+def resistor_shares(fit, length):
+    """Shares of the body and of the contact heads in one resistor."""
     head = fit["head"]
     body = fit["body_offset"] + fit["body_slope"] * length
-    total = head + body
-    return math.sqrt((body / total) ** 2 * load["a_body"] ** 2 / (width * length)
-                     + (head / total) ** 2 * load["a_head"] ** 2 / width)
+    return body / (head + body), head / (head + body)
+
+
+def resistor_sigma(load, fit, width, length):
+    """Sigma of dR/R between the two loads, whose heads scale with the width alone."""
+    body_share, head_share = resistor_shares(fit, length)
+    return rss(body_share * pelgrom(load["a_body"], width * length), head_share * pelgrom(load["a_head"], width))
+
+
+def resistor_term(gm, drain_current, load_current, dr_over_r):
+    """Input offset of a dR/R between the loads, with Id/gm in place of Vov/2.
+
+    RL carries the DAC share as well as the pair's current, so its dR/R counts
+    I_RL/Id times.
+    """
+    return offset(0, 2 * drain_current / gm, load_current / drain_current * dr_over_r, 0)
 
 
 def size_loads(coefficients, probes, pair_ops, load_current):
@@ -648,8 +458,9 @@ def size_loads(coefficients, probes, pair_ops, load_current):
     for width in RL_WIDTHS:
         fit = probes["tt"]["resistors"][width]
         length = snap_near((RL_TARGET - fit["head"] - fit["body_offset"]) / fit["body_slope"])
-        terms = [load_current[name] / pair_ops[name]["gm"]
-                 * resistor_sigma(load, probes[name]["resistors"][width], width, length) for name in probes]
+        terms = [resistor_term(pair_ops[name]["gm"], pair_ops[name]["id"], load_current[name],
+                               resistor_sigma(load, probes[name]["resistors"][width], width, length))
+                 for name in probes]
         if max(terms) <= TARGETS["load_resistors"] and width * length >= RL_AREA_MIN:
             break
     else:
@@ -658,23 +469,28 @@ def size_loads(coefficients, probes, pair_ops, load_current):
     # W L at which this width would just meet the term
     needed = 0.0
     for name in probes:
-        fit = probes[name]["resistors"][width]
-        head = fit["head"]
-        body = fit["body_offset"] + fit["body_slope"] * length
-        allowed = (TARGETS["load_resistors"] * pair_ops[name]["gm"] / load_current[name]) ** 2
-        head_variance = (head / (head + body)) ** 2 * load["a_head"] ** 2 / width
-        body_variance = (body / (head + body)) ** 2 * load["a_body"] ** 2
-        needed = max(needed, area_for(body_variance, allowed - head_variance))
+        allowed = TARGETS["load_resistors"] / resistor_term(pair_ops[name]["gm"], pair_ops[name]["id"],
+                                                            load_current[name], 1.0)
+        body_share, head_share = resistor_shares(probes[name]["resistors"][width], length)
+        head = head_share * pelgrom(load["a_head"], width)
+        needed = max(needed, pelgrom_area(body_share * load["a_body"], rss_left(allowed, head)))
     return {"width": width, "length": length, "required_area": needed}
 
 
-def stage2_variances(coefficients, gm_pair, gm_mirror, pair_area, mirror_area):
-    pair = coefficients["stage2_pair"]
-    mirror = coefficients["stage2_mirror"]
-    scale = (TAIL2 / 2) / gm_pair
-    pair_variance = (pair["a_vt"] ** 2 + (scale * pair["a_beta"]) ** 2) / pair_area
-    mirror_variance = ((gm_mirror / gm_pair * mirror["a_vt"]) ** 2 + (scale * mirror["a_beta"]) ** 2) / mirror_area
-    return pair_variance, mirror_variance
+def stage2_sigmas(coefficients, gm_pair, gm_mirror, pair_area, mirror_area):
+    """Sigmas of the stage-2 pair and of its mirror load, referred to the stage-2 inputs."""
+    pair, mirror = coefficients["stage2_pair"], coefficients["stage2_mirror"]
+    current = TAIL2 / 2
+
+    # Id/gm in place of Vov/2
+    vov = 2 * current / gm_pair
+    pair_sigma = rss(offset(pelgrom(pair["a_vt"], pair_area), vov, 0, 0),
+                     offset(0, vov, 0, pelgrom(pair["a_beta"], pair_area)))
+
+    # the mirror's current error takes the place of dR/R
+    mirror_error = rss(gm_mirror / current * pelgrom(mirror["a_vt"], mirror_area),
+                       pelgrom(mirror["a_beta"], mirror_area))
+    return pair_sigma, offset(0, vov, mirror_error, 0)
 
 
 def size_stage2(coefficients, probes, gains):
@@ -687,9 +503,8 @@ def size_stage2(coefficients, probes, gains):
             worst = 0.0
             for name in probes:
                 point = probes[name]["stage2"][(pair_width, mirror_width)]
-                variances = stage2_variances(coefficients, point["gm_pair"], point["gm_mirror"],
-                                             pair_area, mirror_area)
-                worst = max(worst, math.sqrt(sum(variances)) / gains[name])
+                sigmas = stage2_sigmas(coefficients, point["gm_pair"], point["gm_mirror"], pair_area, mirror_area)
+                worst = max(worst, rss(*sigmas) / gains[name])
             headroom = probes[SLOW]["stage2"][(pair_width, mirror_width)]["headroom"]
             saturated = all(probes[name]["stage2"][(pair_width, mirror_width)]["pair_vsd"]
                             >= probes[name]["stage2"][(pair_width, mirror_width)]["pair_vdsat"] for name in probes)
@@ -701,22 +516,33 @@ def size_stage2(coefficients, probes, gains):
         raise SimulationError("no probed stage-2 pair and mirror meet the stage-2 term "
                               f"with the pair saturated and the tail above {HEADROOM_MIN} V at {SLOW}")
 
-    # area each device would need with the other one as chosen
+    # area each device would need with the other one as chosen, from their sigmas at 1 um2
     pair_needed = mirror_needed = 0.0
     for name in probes:
         point = probes[name]["stage2"][(best["pair"][0], best["mirror"][0])]
-        allowed = (TARGETS["stage2"] * gains[name]) ** 2
-        pair_unit, mirror_unit = stage2_variances(coefficients, point["gm_pair"], point["gm_mirror"], 1.0, 1.0)
-        pair_needed = max(pair_needed, area_for(pair_unit, allowed - mirror_unit / best["mirror_area"]))
-        mirror_needed = max(mirror_needed, area_for(mirror_unit, allowed - pair_unit / best["pair_area"]))
+        allowed = TARGETS["stage2"] * gains[name]
+        pair_unit, mirror_unit = stage2_sigmas(coefficients, point["gm_pair"], point["gm_mirror"], 1.0, 1.0)
+        pair_needed = max(pair_needed,
+                          pelgrom_area(pair_unit, rss_left(allowed, pelgrom(mirror_unit, best["mirror_area"]))))
+        mirror_needed = max(mirror_needed,
+                            pelgrom_area(mirror_unit, rss_left(allowed, pelgrom(pair_unit, best["pair_area"]))))
     best["pair_required_area"] = pair_needed
     best["mirror_required_area"] = mirror_needed
     return best
 
 
 def unit_sigma(coefficient, gm_over_id, area):
-    """Relative sigma of one DAC unit current; the kit's figures are for a pair, hence the 1/2."""
-    return math.sqrt(((gm_over_id * coefficient["a_vt"]) ** 2 + coefficient["a_beta"] ** 2) / (2 * area))
+    """Relative sigma of one DAC unit current.
+
+    The coefficients are for the difference within a pair, and one unit against the
+    mean of many carries half that variance, hence twice the area.
+    """
+    return rss(gm_over_id * pelgrom(coefficient["a_vt"], 2 * area), pelgrom(coefficient["a_beta"], 2 * area))
+
+
+def dnl_sigma(unit):
+    """Sigma of the step from 011111 to 100000, in which all 63 units change side."""
+    return rss(*[unit] * DAC_BIT_UNITS)
 
 
 def size_dac(coefficients, probes, current):
@@ -730,7 +556,7 @@ def size_dac(coefficients, probes, current):
             sigmas = [unit_sigma(coefficient, dac_point(probes[name]["dac"][(segments, width)], current)[1], area)
                       for name in probes]
             vsg_slow, _ = dac_point(probes[SLOW]["dac"][(segments, width)], current)
-            if math.sqrt(DAC_BIT_UNITS) * max(sigmas) > DNL_SIGMA_MAX or vdd_slow - vsg_slow < SINK_HEADROOM_MIN:
+            if dnl_sigma(max(sigmas)) > DNL_SIGMA_MAX or vdd_slow - vsg_slow < SINK_HEADROOM_MIN:
                 continue
             if best is None or area < best["area"]:
                 best = {"segments": segments, "width": width, "length": DAC_SEGMENT_LENGTH, "area": area,
@@ -738,11 +564,11 @@ def size_dac(coefficients, probes, current):
     if best is None:
         raise SimulationError(f"no probed DAC unit meets the DNL target with vbdac above {SINK_HEADROOM_MIN} V at {SLOW}")
 
-    # reference units so that the mirror matches to MIRROR_SIGMA_MAX
+    # unit areas at which the DNL and the reference mirror would just meet their targets
     sigma, area = best["unit_sigma"], best["area"]
-    best["required_area"] = area * DAC_BIT_UNITS * sigma ** 2 / DNL_SIGMA_MAX ** 2
+    best["required_area"] = pelgrom_area(dnl_sigma(sigma) * math.sqrt(area), DNL_SIGMA_MAX)
     best["reference_units"] = REFERENCE_UNITS
-    best["reference_required_area"] = area * (sigma / MIRROR_SIGMA_MAX) ** 2
+    best["reference_required_area"] = pelgrom_area(sigma * math.sqrt(area), MIRROR_SIGMA_MAX)
     return best
 
 
@@ -849,18 +675,20 @@ def budget(coefficients, design, final):
     pair_area = pair["width"] * pair["length"]
     rows = {}
     for name, point in final.items():
+        # Id/gm in place of Vov/2, the pair being in moderate inversion
+        vov = 2 * point["id1"] / point["gm1"]
         fit = design["resistor_fits"][name][loads["width"]]
         resistor = resistor_sigma(coefficients["load"], fit, loads["width"], loads["length"])
-        pair_variance, mirror_variance = stage2_variances(
+        stage2_pair, stage2_mirror = stage2_sigmas(
             coefficients, point["gm2"], point["gm3"],
             stage2["pair"][0] * stage2["pair"][1], stage2["mirror"][0] * stage2["mirror"][1])
         terms = {
-            "pair_vth": pair_coefficient["a_vt"] / math.sqrt(pair_area),
-            "load_resistors": point["load_current"] / point["gm1"] * resistor,
-            "pair_beta": point["id1"] / point["gm1"] * pair_coefficient["a_beta"] / math.sqrt(pair_area),
-            "stage2": math.sqrt(pair_variance + mirror_variance) / point["gain1"],
+            "pair_vth": offset(pelgrom(pair_coefficient["a_vt"], pair_area), vov, 0, 0),
+            "load_resistors": resistor_term(point["gm1"], point["id1"], point["load_current"], resistor),
+            "pair_beta": offset(0, vov, 0, pelgrom(pair_coefficient["a_beta"], pair_area)),
+            "stage2": rss(stage2_pair, stage2_mirror) / point["gain1"],
         }
-        terms["total"] = math.sqrt(sum(term ** 2 for term in terms.values()))
+        terms["total"] = rss(*terms.values())
         rows[name] = terms
     return rows
 
@@ -878,7 +706,7 @@ def trim(coefficients, design, final):
             "step": step,
             "range": TRIM_STEPS * step,
             "unit_sigma": sigma,
-            "dnl_sigma": math.sqrt(DAC_BIT_UNITS) * sigma,
+            "dnl_sigma": dnl_sigma(sigma),
             "mirror_sigma": sigma / math.sqrt(dac["reference_units"]),
         }
     fast = rows[FAST]
@@ -969,12 +797,15 @@ def report(result):
     corner_names = [corner.name for corner in CORNERS]
     out = []
 
-    out.append("Mismatch coefficients (tt_mm, 27 C, one netlist, fixed seed "
-               f"{result['seed']}, error is one sigma of the estimate)")
+    extraction = result["extraction"]
+    out.append(f"Mismatch coefficients ({extraction['section']}, {extraction['temperature']:g} C, one netlist, "
+               f"fixed seed {result['seed']}, error is one sigma of the estimate, from {extraction['file']})")
     rows = []
-    for sample in MISMATCH_SETS:
-        entry = coefficients[sample.name]
-        rows.append([sample.name, sample.device, f"{sample.width:g} x {sample.length:g}", entry["pairs"],
+    for role in ROLES:
+        if role == "load":
+            continue
+        entry = coefficients[role]
+        rows.append([role, entry["device"], f"{entry['width']:g} x {entry['length']:g}", entry["pairs"],
                      f"{entry['a_vt'] * 1e3:.2f} +- {entry['a_vt_error'] * 1e3:.2f}",
                      f"{entry['a_beta'] * 100:.4f} +- {entry['a_beta_error'] * 100:.4f}"])
     out.append(table(["role", "device", "W x L (um)", "pairs", "A_vt (mV um)", "A_beta (% um)"], rows))
@@ -1116,20 +947,9 @@ def run_parallel(jobs, tasks):
     return results
 
 
-def widened(coefficients):
-    """Coefficients raised by one standard error, so that sizes hold for a fresh seed too."""
-    result = {}
-    for name, entry in coefficients.items():
-        entry = dict(entry)
-        for key in [key for key in entry if f"{key}_error" in entry]:
-            entry[key] += entry[f"{key}_error"]
-        result[name] = entry
-    return result
-
-
-def evaluate(arguments, library, workroot):
+def evaluate(arguments, library, extraction, workroot):
     sections = {corner.name: corner_library(library, corner) for corner in CORNERS}
-    sections["tt_mm"] = section_lines(library, "tt_mm")
+    coefficients = extraction["coefficients"]
     timings = {}
 
     def job(name, deck_lines, outputs):
@@ -1137,18 +957,15 @@ def evaluate(arguments, library, workroot):
             folder = workroot / name
             folder.mkdir()
             started = time.monotonic()
-            plots = run_ngspice(folder, name, deck_lines, arguments.seed, outputs)
+            plots = run_ngspice(folder, name, deck_lines, extraction["seed"], outputs)
             timings[name] = round(time.monotonic() - started, 1)
             return plots
         return name, task
 
-    # pass 1: mismatch samples and sizing probes
-    tasks = [job("mismatch", mismatch_deck(sections["tt_mm"], arguments.pairs),
-                 ["mismatch_low.raw", "mismatch_high.raw"])]
-    tasks += [job(f"probe_{corner.name}", probe_deck(sections[corner.name], corner),
-                  ["probe_op.raw", "probe_dc.raw"]) for corner in CORNERS]
+    # pass 1: sizing probes
+    tasks = [job(f"probe_{corner.name}", probe_deck(sections[corner.name], corner),
+                 ["probe_op.raw", "probe_dc.raw"]) for corner in CORNERS]
     first = run_parallel(arguments.jobs, tasks)
-    coefficients = extract_mismatch(first["mismatch"], arguments.pairs)
     probes = {corner.name: read_probes(first[f"probe_{corner.name}"], corner) for corner in CORNERS}
 
     # sizing
@@ -1185,7 +1002,9 @@ def evaluate(arguments, library, workroot):
     iu, steps, residual = trim(coefficients, design, final)
     result = {
         "kit": str(library),
-        "seed": arguments.seed,
+        "seed": extraction["seed"],
+        "extraction": {"file": str(arguments.coefficients), "section": extraction["section"],
+                       "temperature": extraction["temperature"]},
         "runs": timings,
         "coefficients": coefficients,
         "pair_operating_points": {
@@ -1208,8 +1027,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser.add_argument("--pdk", default="sky130A")
-    parser.add_argument("--seed", type=int, default=1301)
-    parser.add_argument("--pairs", type=int, help="device pairs drawn in every mismatch set, in place of the defaults")
+    parser.add_argument("--coefficients", type=Path, default=COEFFICIENTS,
+                        help=f"Pelgrom coefficients from design/pelgrom.py (default {COEFFICIENTS.relative_to(ROOT)})")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--json", type=Path, help="write sizes and figures to this file")
     parser.add_argument("--keep", action="store_true", help="keep the decks and logs in the temporary folder")
@@ -1220,12 +1039,13 @@ def main(argv=None):
 
     try:
         library = library_path(arguments.pdk_root, arguments.pdk)
-    except SimulationError as error:
+        extraction = read_coefficients(arguments.coefficients, library)
+    except (SimulationError, CoefficientError) as error:
         print(f"offset_budget: {error}", file=sys.stderr)
         return 2
     workroot = Path(tempfile.mkdtemp(prefix="offset_budget_"))
     try:
-        result = evaluate(arguments, library, workroot)
+        result = evaluate(arguments, library, extraction, workroot)
     except SimulationError as error:
         print(f"offset_budget: {error}", file=sys.stderr)
         print(f"offset_budget: decks and logs kept in {workroot}", file=sys.stderr)

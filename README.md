@@ -96,7 +96,7 @@ The linear range is limited by the stage-2 headroom at the hot corners with a fa
 
 ## Offset budget
 
-`design/offset_budget.py` works the specification's offset expression with Pelgrom coefficients that it extracts from the kit's own mismatch models (one ngspice netlist of device pairs, fixed seed), and the operating points of the sized circuit at each corner. The sizes of the pair, the loads, the stage-2 mirror and the DAC units in the schematics come from it, while the stage-2 pair is set by the headroom and only checked. Its figures below come from the run `python3 design/offset_budget.py` (also the budget bench of `make check`), on the kit's device models and not on our schematics:
+`design/offset_budget.py` works the specification's offset expression, Vos = dVth + (Vov/2) (dR/R + d(W/L)/(W/L)) with a Pelgrom area term A/sqrt(W L) for each pair, at the operating points of the sized circuit at each corner. The pair runs in moderate inversion, so Id/gm takes the place of Vov/2. The terms are independent and add as a root-sum-square. The Pelgrom coefficients come from a step of their own, `design/pelgrom.py`, which draws pairs of the kit's devices in one ngspice Monte Carlo netlist (tt_mm, fixed seed) and writes `build/pelgrom.json`. The budget stops with an error when that file is missing or garbled. The sizes of the pair, the loads, the stage-2 mirror and the DAC units in the schematics come from the budget, while the stage-2 pair is set by the headroom and only checked. Its figures below come from `make budget` (the budget bench of `make check` runs the same two steps), on the kit's device models and not on our schematics:
 
 | Term (input-referred sigma) | tt | slow_cold | fast_hot | Target |
 |---|---|---|---|---|
@@ -146,7 +146,7 @@ They install the Python packages of `requirements.txt` first. CI runs `.ci/run`,
 | `rtl/` | kurtrim_sar, the trim search |
 | `benches/` | ngspice decks, and the d_cosim wrapper of the logic in `benches/cosim/` |
 | `measure/` | post scripts that turn raw files into figures, and the crossing table |
-| `design/` | offset budget and the DAC schematic generator |
+| `design/` | offset budget, its Pelgrom extraction and the DAC schematic generator |
 | `signoff/` | sign-off configurations (kurtrim, kt_core, crossings), the locked limits and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, crossings, plots |
