@@ -112,7 +112,7 @@ def one_pole(frequency, gain=200e3, corner=265e3):
 def ngspice_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("runs")
     for deck in ("measure_rc_ac.cir", "measure_resistor_noise.cir", "measure_rc_step.cir",
-                 "measure_loop_bilateral.cir", "measure_system.cir"):
+                 "measure_loop_bilateral.cir", "measure_system.cir", "measure_several_plots.cir"):
         run_deck(deck, folder)
     return folder
 
@@ -158,6 +158,27 @@ def test_ngspice_noise_plots(ngspice_runs):
     assert integrated.names == ["v(onoise_total)", "i(inoise_total)"]
 
 
+def test_ngspice_several_plots_in_one_file(ngspice_runs):
+    names = ["AC Analysis", "Transient Analysis", "Noise Spectral Density Curves", "Integrated Noise",
+             "Operating Point"]
+    binary = rawfile.read(ngspice_runs / "several.raw")
+    ascii = rawfile.read(ngspice_runs / "several_ascii.raw")
+    assert [plot.plotname for plot in binary] == [plot.plotname for plot in ascii] == names
+    for first, second in zip(binary, ascii):
+        assert first.names == second.names and first.is_complex == second.is_complex
+        for name in first.names:
+            assert np.allclose(first.vector(name), second.vector(name), rtol=1e-12, atol=0), name
+
+    ac, transient, spectra, integrated, operating = binary
+    assert ac.is_complex and not transient.is_complex
+    assert abs(ac.vector("v(out)")[0]) == pytest.approx(200e3, rel=1e-4)
+    assert transient.vector("time")[-1] == pytest.approx(4e-6)
+    density = math.sqrt(4 * BOLTZMANN * KELVIN_27C / 200e3)
+    assert spectra.vector("inoise_spectrum")[0] == pytest.approx(density, rel=1e-3)
+    assert integrated.points == operating.points == 1
+    assert rawfile.read_plot(ngspice_runs / "several.raw", "onoise_total").plotname == "Integrated Noise"
+
+
 def test_ngspice_rc_step(ngspice_runs):
     plot = rawfile.read_plot(ngspice_runs / "rc_step.raw", "v(out)")
     time, out = plot.vector("time"), plot.vector("v(out)")
@@ -180,11 +201,15 @@ def _garble(path, old, new):
 @pytest.mark.parametrize("fault, message", [
     ("missing", "not found"),
     ("empty", "empty"),
-    ("truncated binary", "truncated"),
-    ("truncated ascii", "truncated"),
-    ("garbled header", "size line"),
-    ("garbled value", "unreadable value"),
-    ("binary noise", "header line"),
+    ("truncated binary", "garbled raw file"),
+    ("truncated ascii", "garbled raw file"),
+    ("garbled header", "garbled raw file"),
+    ("garbled value", "garbled raw file"),
+    ("binary noise", "garbled raw file"),
+    ("blank", "no plot"),
+    ("unknown flags", "unknown flags"),
+    ("variable count", "lists 2 variables, not the 3"),
+    ("garbled variable line", "garbled variable line"),
 ])
 def test_reader_rejects_bad_files(tmp_path, fault, message):
     table = np.column_stack((np.logspace(1, 6, 6), one_pole(np.logspace(1, 6, 6))))
@@ -206,10 +231,40 @@ def test_reader_rejects_bad_files(tmp_path, fault, message):
         _garble(path, b"e+03,", b"e+0x,")
     elif fault == "binary noise":
         path.write_bytes(bytes(range(256)) * 4)
+    elif fault == "blank":
+        path.write_bytes(b"\n  \n")
+    elif fault == "unknown flags":
+        write_raw(path, plots)
+        _garble(path, b"Flags: complex", b"Flags: compound")
+    elif fault == "variable count":
+        write_raw(path, plots)
+        _garble(path, b"No. Variables: 2", b"No. Variables: 3")
+    elif fault == "garbled variable line":
+        write_raw(path, plots)
+        _garble(path, b"Variables:\n\t0", b"Variables:\nx\t0")
 
     with pytest.raises(RawFileError, match=message):
         rawfile.read(path)
     assert_fails("tia_ac", tmp_path, message)
+
+
+def test_plot_cut_in_its_header_fails_where_it_is_needed(tmp_path):
+    # spicelib drops text after the last whole plot, so a second plot cut inside its
+    # header is not read at all, and a post script fails on the vector it needed
+    frequency = np.logspace(1, 6, 6)
+    time = np.array([0.0, 1e-6, 2e-6])
+    path = tmp_path / "tia_ac.raw"
+    write_raw(path, [
+        ("Transient Analysis", ["time", "v(in)"], ["time", "voltage"], np.column_stack((time, time))),
+        ("AC Analysis", ["frequency", "v(out)"], ["frequency", "voltage"],
+         np.column_stack((frequency, one_pole(frequency))))])
+    data = path.read_bytes()
+    path.write_bytes(data[:data.index(b"Plotname: AC Analysis") + 30])
+
+    assert [plot.plotname for plot in rawfile.read(path)] == ["Transient Analysis"]
+    with pytest.raises(RawFileError, match="no vector frequency in plot 'Transient Analysis'"):
+        rawfile.read_plot(path, "frequency", "v(out)")
+    assert_fails("tia_ac", tmp_path, "no vector")
 
 
 def test_reader_rejects_missing_vector_and_nan(tmp_path):

@@ -145,7 +145,7 @@ They install the Python packages of `requirements.txt` first. CI runs `.ci/run`,
 | `layout/` | the Magic script that draws kt_core, and the script of its picture |
 | `rtl/` | kurtrim_sar, the trim search |
 | `benches/` | ngspice decks, and the d_cosim wrapper of the logic in `benches/cosim/` |
-| `measure/` | post scripts that turn raw files into figures, and the crossing table |
+| `measure/` | post scripts that turn raw files into figures (read with spicelib), and the crossing table |
 | `design/` | offset budget, its Pelgrom extraction and the DAC schematic generator |
 | `signoff/` | sign-off configurations (kurtrim, kt_core, crossings), the locked limits and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
