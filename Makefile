@@ -5,8 +5,8 @@ CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists layout picture demo test check crossings flow budget clean
-all: netlists cosim
+.PHONY: all netlists model layout picture demo test check crossings flow budget stats clean
+all: netlists cosim model
 
 build/python.stamp: requirements.txt
 	@mkdir -p $(@D)
@@ -25,6 +25,19 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no netlist for $*" >&2; rm -f $@; exit 1; }
 
 include mk/cosim.mk
+
+# Verilog-A model of the amplifier and DAC units, and the core that holds them
+MODEL_OSDI := build/model/kurtrim_amp.osdi
+model: $(MODEL_OSDI) model/kt_core_model.spice
+
+model/kt_core_model.spice: model/gen_core_model.py
+	python3 $< $@
+
+$(MODEL_OSDI): model/kurtrim_amp.va
+	@mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@
+	test -f $@
 
 # the offset budget reads the Pelgrom coefficients of its own extraction step
 build/pelgrom.json: design/pelgrom.py design/kit.py measure/rawfile.py | build/python.stamp
@@ -69,6 +82,22 @@ crossings: all layout build/python.stamp
 flow:
 	rm -rf build/flow
 	python3 flow/run_flow.py --work build/flow
+
+# The model's 200 calibrations at every corner and their histogram for the datasheet.
+# A missed row is recorded in the logs and the plot, and a run that gave no
+# results stops the plot.
+STATS_CORNERS := tt slow_cold fast_hot
+stats: all layout build/python.stamp
+	rm -rf build/stats
+	@mkdir -p build/stats
+	for corner in $(STATS_CORNERS); do \
+	  signoff sim signoff/kurtrim.toml model --corner $$corner --out build/stats/$$corner \
+	    > build/stats/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(STATS_CORNERS); do tail -n 3 build/stats/$$corner.log; done
+	python3 model/plot_stats.py doc/img/model_stats.png \
+	  $(foreach corner,$(STATS_CORNERS),$(corner)=build/stats/$(corner)/spec/model/$(corner)/model_seeds.csv) \
+	  --source "signoff sim signoff/kurtrim.toml model at each corner, run by make stats"
 
 clean:
 	rm -rf build
