@@ -29,8 +29,9 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
        is dumped to vss in amplify mode (kt_trimdac, MSHB and MSHD). Side a
        is the inn drain, a 1 raises ``out``, and the search keeps a bit while
        ``out`` stays below the trip point.
-     - ``tests/test_sar.py`` sweeps offsets of both signs through an ideal
-       comparator and checks the end code; system bench, offset_after_trim
+     - logic bench (every code, and each transition exactly and either
+       side, through a comparator model); ``tests/test_sar.py`` in d_cosim;
+       system bench, offset_after_trim
    * - 2
      - Tian's probe placed at ``out`` opens no loop, because Cc, Rf and Cf all
        meet at ``out`` inside kt_core. Splitting the stage-2 output also opens
@@ -108,7 +109,7 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
        several time constants to come back from the rail.
      - Degrades the system bench
      - ``done`` rises two clocks after ``cal`` falls.
-     - ``tests/test_sar.py``; system bench
+     - logic bench; ``tests/test_sar.py``; system bench
    * - --
      - A seventh DAC bit would halve the residual step.
      - Not taken
@@ -274,10 +275,10 @@ corners.
      - az row in the table; S_plate, S_slice, S_az and S_x; S_slice on only
        with cal and not az, and only once S_az is open; S_az gated with cal
        in the cell.
-     - tests/test_sar.py: az implies cal, and az falls four clocks before
-       each decision edge, so the two-flop synchroniser samples at least two
-       clocks after it, for offsets of both signs in d_cosim and Icarus;
-       system bench
+     - tests/test_sar.py in d_cosim and the logic bench in Icarus: az
+       implies cal, and az falls four clocks before each decision edge, so
+       the two-flop synchroniser samples at least two clocks after it, for
+       offsets of both signs; system bench
    * - 25
      - An unlimited model output would drive x below vss at slow_cold and
        discharge Cs through the switch junctions.

@@ -1,4 +1,4 @@
-"""Trim search logic in ngspice d_cosim and in Icarus."""
+"""Trim search logic in ngspice d_cosim."""
 
 import math
 import os
@@ -19,8 +19,6 @@ sys.path.insert(0, str(ROOT))
 from measure import rawfile  # noqa: E402
 
 DECK = ROOT / "tests" / "cases" / "sar_cosim.cir"
-TESTBENCH = ROOT / "tests" / "cases" / "kurtrim_sar_tb.sv"
-RTL = ROOT / "rtl" / "kurtrim_sar.sv"
 LIBRARY = Path("build") / "cosim" / "kurtrim_sar_cosim.so"
 
 CLOCK_PERIOD = 10e-6
@@ -182,17 +180,3 @@ def test_cosim_auto_zero(offset_mv, tmp_path):
         assert az[edge - low_clocks - 1], (
             f"x floats longer than {low_clocks} clocks before the decision at clock {edge - first}")
 
-
-def test_rtl_icarus(tmp_path):
-    iverilog = require_tool("iverilog")
-    vvp = require_tool("vvp")
-    image = tmp_path / "kurtrim_sar_tb.vvp"
-
-    compiled = run([iverilog, "-g2012", "-o", str(image), str(TESTBENCH), str(RTL)], ROOT)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-
-    result = run([vvp, "-n", str(image)], ROOT)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "unknown output" not in output, output
-    assert "PASS" in output.splitlines(), output

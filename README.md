@@ -77,6 +77,8 @@ The drift row is stated at typical only. Its bench also runs at the other two co
 
 kt_core alone, closed through its feedback network, is signed off as a drawn block by `signoff run signoff/kt_core.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and a transimpedance of 194.6, 215.6 and 172.1 kOhm at tt, slow_cold and fast_hot on the extracted layout.
 
+The trim search itself is judged by the logic bench, `benches/logic/run_logic.py`, which runs two Icarus testbenches. The first drives kurtrim_sar from a comparator model of the amplifier whose answer is wrong during auto-zero and until the slicer has settled. It runs every code, every transition exactly and a 1/64 step either side, offsets beyond both ends, `en` dropped at each clock of a search, and the clock stopped high or low in each phase of the search. It checks the end code, the timing of `cal`, `az` and `done`, and that `az` falls two clocks before each sample that a decision uses. The second counts output bits that are X or Z from the first assertion of `en`, while `cmp` is X whenever the search must not use it. `signoff sim signoff/kurtrim.toml logic --corner tt` gives 0 failures over 339 searches and 0 unknown output bits.
+
 The same rows and the design margins also run at seven crossings of the specification's ranges (`signoff/crossings.toml`, see `doc/crossings.rst`), where every row is met.
 
 The design margins are printed by the same run and gate nothing (stretch rows, from the leaf schematics, because the margins bench reads each device's own operating point):
@@ -144,7 +146,7 @@ They install the Python packages of `requirements.txt` first. CI runs `.ci/run`,
 | `spice/` | kt_core and kurtrim, the SPICE levels above the leaves |
 | `layout/` | the Magic script that draws kt_core, and the script of its picture |
 | `rtl/` | kurtrim_sar, the trim search |
-| `benches/` | ngspice decks, and the d_cosim wrapper of the logic in `benches/cosim/` |
+| `benches/` | ngspice decks, the d_cosim wrapper of the logic in `benches/cosim/`, and the Icarus logic bench in `benches/logic/` |
 | `measure/` | post scripts that turn raw files into figures, and the crossing table |
 | `design/` | offset budget and the DAC schematic generator |
 | `signoff/` | sign-off configurations (kurtrim, kt_core, crossings), the locked limits and the pending list |
