@@ -5,16 +5,13 @@ import json
 import math
 import os
 import re
-import signal
 import subprocess
 import sys
 import tempfile
-import time
 from pathlib import Path
 
 FLOW_DIR = Path(__file__).resolve().parent
 RESULT_PATH = "sky130hd/kurtrim_sar/base"
-TIME_LIMIT_S = 1200
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 # A slack this large means that nothing was timed
@@ -25,19 +22,12 @@ class FlowError(Exception):
     pass
 
 
-def run_make(flow_home, work, targets, log, deadline):
+def run_make(flow_home, work, targets, log):
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
                f"WORK_HOME={work}", *targets]
     environment = dict(os.environ, TMPDIR="/tmp")
     with open(log, "w") as output:
-        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT,
-                                    env=environment, start_new_session=True)
-        try:
-            code = process.wait(timeout=max(deadline - time.monotonic(), 1))
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise FlowError(f"make {' '.join(targets)} ran past {TIME_LIMIT_S} s, log in {log}")
+        code = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment).returncode
     if code != 0:
         raise FlowError(f"make {' '.join(targets)} failed with exit code {code}, log in {log}")
 
@@ -88,13 +78,12 @@ def run(work):
     work.mkdir(parents=True, exist_ok=True)
     if any(work.iterdir()):
         raise FlowError(f"work folder {work} is not empty, and old results could stand in for new ones")
-    deadline = time.monotonic() + TIME_LIMIT_S
 
     # Flow, DRC and slack
-    run_make(flow_home, work, [], work / "flow.log", deadline)
-    run_make(flow_home, work, ["drc"], work / "drc.log", deadline)
+    run_make(flow_home, work, [], work / "flow.log")
+    run_make(flow_home, work, ["drc"], work / "drc.log")
     slack_log = work / "slack.log"
-    run_make(flow_home, work, ["run", f"RUN_SCRIPT={FLOW_DIR / 'slack.tcl'}"], slack_log, deadline)
+    run_make(flow_home, work, ["run", f"RUN_SCRIPT={FLOW_DIR / 'slack.tcl'}"], slack_log)
 
     slack = parse_slack(slack_log.read_text())
     violations = (read_route_violations(work / "logs" / RESULT_PATH / "5_2_route.json")

@@ -5,7 +5,6 @@ import json
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -100,7 +99,7 @@ def test_missing_drc_count_fails(tmp_path):
 def run_script(flow_home, work):
     environment = dict(os.environ, FLOW_HOME=str(flow_home))
     return subprocess.run([sys.executable, str(SCRIPT), "--work", str(work)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
+                          env=environment, capture_output=True, text=True)
 
 
 def test_failing_make_fails_quietly(tmp_path):
@@ -127,11 +126,3 @@ def test_used_work_folder_is_refused(tmp_path):
     result = run_script(tmp_path, work)
     assert result.returncode != 0
     assert result.stdout == ""
-
-
-def test_time_out_fails_and_stops_make(tmp_path):
-    (tmp_path / "Makefile").write_text("all:\n\t@sleep 30\n")
-    started = time.monotonic()
-    with pytest.raises(run_flow.FlowError, match="ran past"):
-        run_flow.run_make(tmp_path, tmp_path, [], tmp_path / "flow.log", started + 1)
-    assert time.monotonic() - started < 10

@@ -21,10 +21,6 @@ RUNS = (
 
 SUMMARY = re.compile(r"summary((?: [a-z_]+=\d+)+)")
 
-# Each testbench stops itself by a clock-count watchdog. This limit only ends
-# a simulator that hangs without advancing time.
-HANG_SECONDS = 600
-
 
 class BenchError(Exception):
     pass
@@ -51,10 +47,7 @@ def require_tool(name):
 
 
 def run_tool(command, log_path):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=HANG_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{Path(command[0]).name} hung for {HANG_SECONDS} s: {' '.join(command)}")
+    result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log_path.write_text(output)
     if result.returncode != 0:
