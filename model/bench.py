@@ -37,10 +37,6 @@ MODEL_RL = 15e3
 SWEEP = 0.03
 SWEEP_STEP = 50e-6
 
-# The pair's large-signal limit, for gm/Id of 18 in each device at the tail's
-# current, as in the offset budget's operating point
-PAIR_GM_OVER_ID = 18.0
-
 # Calibration transient: cal falls near 550 us
 STOP = 610e-6
 SETTLED = (580e-6, 610e-6)
@@ -246,6 +242,38 @@ def transfer(corner):
     return vid[order], plot.vector("v(out)")[order]
 
 
+# Steps through the trip point in calibration: from 5 mV on one side to
+# 0.45 mV on the other, about half a step, as the search meets it
+STEP_FROM = 5e-3
+STEP_TO = 0.45e-3
+STEP_AT = 20e-6
+
+
+def settling(corner, core, trip, extra=(), control=()):
+    """Time for out to cross vref after the input steps through the trip point, both ways."""
+    times = {}
+    for name, sign in (("fall", 1), ("rise", -1)):
+        start, end = VREF - (trip + sign * STEP_FROM), VREF - (trip - sign * STEP_TO)
+        lines = corner.start(f"model bench: {name}ing step of {core}") + list(extra) + [
+            f".include {ROOT / 'benches' / 'fixture.sp'}",
+            "ven en 0 {vdd}",
+            "xbias vdd 0 ibias en vbp vbdac kt_bias",
+            f"xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb {core}",
+            *code_sources(0b100000, False, corner.vdd),
+            "cload out 0 10p",
+            "cpd fb 0 20p",
+            f"vinn inn 0 pwl(0 {start} {STEP_AT} {start} {STEP_AT + 10e-9} {end})",
+            *(control or [".control", "set num_threads=1"]),
+            f"tran 0.1u {STEP_AT + 100e-6}",
+            f"meas tran crossing when v(out)={VREF} {name}=1 td={STEP_AT}",
+            "echo step_crossing $&crossing",
+            ".endc", ".end",
+        ]
+        output = run_ngspice(corner.folder, f"step_{name}_{core}", lines)
+        times[name] = echoed(output, "step_crossing", 1)[0][0] - STEP_AT
+    return times
+
+
 def fit_walls(vid, out):
     """Rest level and the two walls where the gain halves, from the transfer."""
     gain = np.gradient(out, vid)
@@ -367,31 +395,52 @@ def characterise(corner):
         writer.writerow(["code", "offset_v"])
         writer.writerows([code, offsets[(code, False)]] for code in range(UNITS + 1))
     fit = fit_poles(*open_loop(corner.folder / "core_open.raw"))
-    walls = fit_walls(*transfer(corner))
+    vid, out = transfer(corner)
+    walls = fit_walls(vid, out)
+    trip = float(np.interp(VREF, out, vid))
+    steps = settling(corner, "kt_core", trip)
     en_white, en_corner = input_noise(corner)
     unit_current, unit_sigma = unit_spread(corner, VREF - 0.1)
     offset_sigma = offset_spread(corner)
 
     # closed-loop shifts, referred back through A0 / (1 + A0)
+    # Shifts of the closed loop, referred back through A0 / (1 + A0), in the
+    # steps of the untrimmed code. Bit k below the MSB is added to 100000, and
+    # the MSB takes the 011111 to 100000 transition, where a quarter of the
+    # seeds end.
     closed = fit["a0"] / (1 + fit["a0"])
-    step = (offsets[(UNITS, False)] - offsets[(0, False)]) / UNITS / closed
+    shift = {key: value / closed for key, value in offsets.items()}
+    middle = 0b100000
+    step = (shift[(middle + 1, False)] - shift[(middle - 1, False)]) / 2
     if step <= 0:
         raise BenchError(f"the trim moves out by {step * 1e3:.3f} mV per code, not upward")
-    weights = [(offsets[(1 << bit, False)] - offsets[(0, False)]) / closed / (1 << bit) / step for bit in range(BITS)]
-    half = (offsets[(0b100000, False)] - offsets[(0b100000, True)]) / closed / step
+    weights = [(shift[(middle + (1 << bit), False)] - shift[(middle, False)]) / step for bit in range(BITS - 1)]
+    weights.append(shift[(middle, False)] - shift[(middle - 1, False)] + sum(weight * step for weight in weights))
+    weights[-1] /= step
+    weights = [weight / (1 << bit) for bit, weight in enumerate(weights)]
+
+    # The half-step unit is a whole unit into b alone, so it shifts by Iu / gm1
+    half = (shift[(middle, False)] - shift[(middle, True)]) / step
     gm1 = 2 * unit_current / step
+
+    # The pair's large-signal limit from the end steps against the middle one:
+    # a tanh pair widens each step by 1 / (1 - tanh^2(gm1 v / itail))
+    end_step = (shift[(1, False)] - shift[(0, False)] + shift[(UNITS, False)] - shift[(UNITS - 1, False)]) / 2
+    span = (shift[(UNITS, False)] - shift[(0, False)]) / 2
+    widening = end_step / step
+    itail = gm1 * span / math.atanh(math.sqrt(1 - 1 / widening)) if widening > 1.001 else 1e3 * gm1 * span
 
     return {
         "corner": corner.name,
         "a0": fit["a0"], "pole1_hz": fit["pole1"], "pole2_hz": fit["pole2"], "zero_hz": fit["zero"],
         "loop_crossing_hz": fit["crossing_hz"], "lag_at_crossing_deg": fit["lag_deg"],
-        "walls": walls,
+        "walls": walls, "trip_v": trip, "settling_s": steps,
         "en_white_v": en_white, "en_corner_hz": en_corner,
         "step_v": step, "bit_weights": weights, "half_step": half,
         "unit_current_a": unit_current, "unit_sigma": unit_sigma,
         "offset_sigma_v": offset_sigma, "untrimmed_offset_v": offsets[(0b100000, False)] / closed,
-        "idd_a": idd, "gm1": gm1,
-    }
+        "idd_a": idd, "gm1": gm1, "itail_a": itail, "end_step_widening": widening,
+    }, offsets
 
 
 def model_values(measured, vos=0.0):
@@ -403,7 +452,7 @@ def model_values(measured, vos=0.0):
     rolloff = 1 + wall_terms(walls, VREF)
     values = {
         "model_gm1": gm1,
-        "model_itail": 2 * gm1 / PAIR_GM_OVER_ID,
+        "model_itail": measured["itail_a"],
         "model_rl": MODEL_RL,
         "model_vos": vos,
         "model_en_white": measured["en_white_v"],
@@ -424,7 +473,7 @@ def model_values(measured, vos=0.0):
     }
     for bit in range(BITS):
         values[f"iu{bit}"] = measured["unit_current_a"] * measured["bit_weights"][bit]
-    values["iu_half"] = measured["unit_current_a"] * measured["half_step"]
+    values["iu_half"] = 2 * measured["unit_current_a"] * measured["half_step"]
     return values
 
 
@@ -434,7 +483,14 @@ def systematic_offset(corner, measured):
         core_bench(corner, "kt_core_model") + osdi_control() + code_control(corner) + [".endc", ".end"]
     offsets = read_codes(run_ngspice(corner.folder, "model_codes", lines))
     closed = measured["a0"] / (1 + measured["a0"])
-    return measured["untrimmed_offset_v"] - offsets[(0b100000, False)] / closed
+    return measured["untrimmed_offset_v"] - offsets[(0b100000, False)] / closed, offsets
+
+
+def transfer_error(model, transistors):
+    """Largest gap between the trim transfers of model and transistors, both taken from the untrimmed code."""
+    return max(abs((model[(code, False)] - model[(0b100000, False)]) -
+                   (transistors[(code, False)] - transistors[(0b100000, False)]))
+               for code in range(UNITS + 1))
 
 
 # closed-loop bandwidth, transistors and model, on the whole circuit in amplify mode
@@ -518,11 +574,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corner = Corner(os.environ)
-        measured = characterise(corner)
+        measured, transistor_codes = characterise(corner)
         values = model_values(measured)
-        values["model_vos"] = systematic_offset(corner, measured)
+        values["model_vos"], model_codes = systematic_offset(corner, measured)
 
         model = bandwidth(corner, "kurtrim_model", "model_ac", extra=model_lines(values), control=osdi_control())
+        model_steps = settling(corner, "kt_core_model", measured["trip_v"], extra=model_lines(values),
+                               control=osdi_control())
         transistors = bandwidth(corner, "kurtrim", "core_ac")
 
         results = calibrations(corner, measured, values, arguments.workers)
@@ -546,6 +604,11 @@ def main(argv=None):
         "bw_transistors_khz": transistors["bw_khz"],
         "zt_model_kohm": model["zt_kohm"],
         "step_mv": measured["step_v"] * 1e3,
+        "transfer_error_mv": transfer_error(model_codes, transistor_codes) * 1e3,
+        "settle_transistors_us": max(measured["settling_s"].values()) * 1e6,
+        "settle_model_us": max(model_steps.values()) * 1e6,
+        "settle_error_pct": max(abs(model_steps[name] / measured["settling_s"][name] - 1)
+                                for name in model_steps) * 100,
         "untrimmed_sigma_mv": measured["offset_sigma_v"] * 1e3,
         "unit_sigma_pct": measured["unit_sigma"] * 100,
         "a0_db": 20 * math.log10(measured["a0"]),
