@@ -80,9 +80,13 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
        step hides the midscale transition, where about a quarter of the seeds
        end and a binary DAC is least linear.
      - Degrades margin on offset_after_trim_seeds
-     - Each model seed draws its 63 unit currents from the kit's mismatch at
-       the unit's area, as well as its offset.
-     - model bench, not built yet
+     - Each model seed draws its 63 unit currents and the half-step unit
+       from the kit's mismatch at the unit's area (a Monte Carlo of 200 unit
+       stacks at the corner), as well as its offset. Each bit's mean unit
+       current comes from the transistors at the untrimmed code, the MSB from
+       the 011111 to 100000 transition.
+     - model bench: offset_after_trim_seeds at every corner, and
+       transfer_error_mv (model against extracted core at all 64 codes)
    * - 8
      - The noise budget used 20 pF and an en that does not grow with
        temperature. With Cpd + Cf + Cin near 24 pF the fast_hot total
@@ -283,9 +287,13 @@ corners.
      - An unlimited model output would drive x below vss at slow_cold and
        discharge Cs through the switch junctions.
      - Blocks offset_after_trim_seeds
-     - The model's output is to be limited smoothly to the range that the
-       block bench measures. The model is not built yet.
-     - model bench, not built (signoff/pending)
+     - The model's gain falls smoothly towards each rail through two walls
+       fitted to the open-loop transfer that the block bench sweeps at the
+       same corner, and its output is clamped smoothly to the range of that
+       sweep.
+     - model bench: out_min_v, out_max_v, x_min_v and x_max_v over the 200
+       seeds (x stays within -5 mV of vss), and settle_error_pct against the
+       transistors
    * - 26
      - An operating point cannot see a slicer coupled through Cs: the drift
        bench's search read the same cmp for every bit, and the margins
@@ -307,3 +315,48 @@ corners.
        where the slicer rests. Long-channel inverters after the replica hold
        the cell under 5 uA during az.
      - slicer (shift_mv, az_current_ua) at every corner and crossing
+
+Review of the model
+-------------------
+
+The model was built after the core was drawn, and its bench compares it with
+the extracted core at each corner. The figures below come from
+``signoff sim signoff/kurtrim.toml model`` at each corner (model against
+extracted core), unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - A decision 0.45 mV (about half a step) past the trip point, right
+       after one 5 mV on the other side, takes 35 us at tt, 33 us at
+       fast_hot and 41 us at slow_cold for ``out`` to cross vref on the
+       extracted core. The search samples ``cmp`` 40 us after each code
+       change. A seed whose residual sits within about half a step of a
+       transition can then end one code off: the worst of 200 seeds is
+       0.66, 0.72 and 0.66 mV at tt, slow_cold and fast_hot against half
+       steps of 0.41, 0.36 and 0.45 mV.
+     - Erodes margin on offset_after_trim_seeds (28% left at slow_cold)
+     - None for now. The row holds at every corner, and a longer bit window
+       (DECIDE = 8 gives 60 us, calibration about 680 us) changes the
+       search timing of the plan, so it waits for its own review.
+     - model bench: vos_worst_mv, settle_transistors_us and
+       settle_model_us
+   * - 29
+     - A dominant pole at the -3 dB corner of the open-loop gain and one
+       second pole cannot give the gain and phase where the loop gain crosses
+       1: at tt the transistors show 87.8 deg of lag with the gain 74 times
+       below A0, which a second pole can only add to. A pole-zero doublet of
+       the compensation lifts the mid band.
+     - Blocked model_bandwidth (no fit at any corner)
+     - The model has a zero with its second pole, (1 + s/zero) /
+       (1 + s/pole2), both fitted at the loop crossing.
+     - model_bandwidth at every corner; ``tests/test_model.py`` (fits of a
+       known response)
+

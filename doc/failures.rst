@@ -158,3 +158,63 @@ Drawn as two columns in one row, Cf stopped the layout script: with a single
 row the kit's MIM generator draws no metal4 of the top plate up to the
 array's edge, so the script found no top-plate stub to strap. Cf is drawn as
 one column of two units, which leaves the script unchanged.
+
+Model output held by a hard clamp
+---------------------------------
+
+The first model kept its full gain up to a clamp at the rails, so after a
+decision that drove ``out`` to a rail it came back with the 33 us time
+constant of its dominant pole. The 200-seed run at tt reached 1.39 mV. The
+transistors lose gain well before the rail, and the model now does the same
+through two walls fitted to their open-loop transfer, with the gain-bandwidth
+kept. The worst seed at tt fell to 0.88 mV (still with the half-step fault
+below), and a step through the trip point now crosses vref within 5% of the
+time the extracted core takes.
+
+No two-pole fit at the loop crossing
+------------------------------------
+
+With a dominant and one second pole, the model's fit stopped at every corner:
+the open-loop gain of the core falls a decade below its corner with only 84 to
+88 deg of lag, which a second pole cannot give. The model has a zero with its
+second pole, fitted so that gain and phase agree where the loop gain crosses 1.
+
+Half-step unit at half its current in the model
+-----------------------------------------------
+
+The model gave the half-step unit half a unit's current. In kt_trimdac it is a
+whole unit, and it shifts the offset by half a step because it goes into b
+alone instead of moving from b to a. The model's half-step shift was 0.22 mV
+against 0.45 mV at fast_hot, so the trimmed offsets sat a quarter step low and
+the worst of 200 seeds reached 0.84 to 0.92 mV. Comparing the model's trim
+transfer with the extracted core's at every code (transfer_error_mv, 0.87 mV
+then) showed it. The bench now takes the unit's current from that shift, and
+the transfer agrees within 0.03 mV.
+
+Pair widening the end steps in the model
+----------------------------------------
+
+With the tail current of the model's tanh pair set for gm/Id of 18, the end
+steps of the trim came out 6.5% wider than the middle ones, against 1.9% on the
+extracted core, and the transfer was 0.6 to 0.9 mV off at codes 0 and 63. The
+bench now takes the pair's large-signal limit from that widening.
+
+Calibrations chained in one ngspice run
+---------------------------------------
+
+The model bench first ran 50 seeds in each ngspice process, chained by
+``alterparam`` and ``reset``. Under signoff's start-up file two seeds of one
+chain at tt ended two codes and one code off their result in a run of their
+own, while the same chain in a plain ngspice and any short chain gave the
+right codes. Each seed now has an ngspice run of its own, which costs about
+0.7 s of start-up a seed.
+
+Monte Carlo of the extracted core
+---------------------------------
+
+Thirty copies of the extracted kt_core with mismatch in one operating point
+ran 13 minutes and took 6.8 GB without finishing. The model bench takes the
+spread of the untrimmed offset from 50 copies of the two stages' leaf
+schematics instead (4 s), and the units' spread from 200 copies of the unit
+stack. Both are the kit's mismatch at the drawn sizes, without the layout's
+wires, which carry no mismatch in the extraction.

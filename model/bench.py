@@ -400,6 +400,7 @@ def characterise(corner):
     trip = float(np.interp(VREF, out, vid))
     steps = settling(corner, "kt_core", trip)
     en_white, en_corner = input_noise(corner)
+    # Unit drains held near the load nodes a and b
     unit_current, unit_sigma = unit_spread(corner, VREF - 0.1)
     offset_sigma = offset_spread(corner)
 

@@ -53,7 +53,7 @@ The slicer is an inverter whose input x is coupled to a plate through a 1 pF Cs.
 
 ## Results
 
-The sign-off figures come from `make check`, whose run `signoff run signoff/kurtrim.toml` simulates kt_core from its Magic extraction (capacitance only) and kt_bias and kt_switches from their schematics with estimated wire loads. Its table is written to `build/signoff/kurtrim/spec/table.md`. signoff labels these rows "on the schematic" because two blocks are still schematics, while each run's `cells.spice` holds kt_core as extracted by Magic. The schematic column comes from `signoff sim signoff/kurtrim.toml tia_ac tia_noise tia_loop system trim_ends linear_range --schematic`, run on the same sources. The model rows are not built, so no figure comes from the model. Rows with seeds give the worst of the fixed-seed mismatch runs.
+The sign-off figures come from `make check`, whose run `signoff run signoff/kurtrim.toml` simulates kt_core from its Magic extraction (capacitance only) and kt_bias and kt_switches from their schematics with estimated wire loads. Its table is written to `build/signoff/kurtrim/spec/table.md`. signoff labels these rows "on the schematic" because two blocks are still schematics, while each run's `cells.spice` holds kt_core as extracted by Magic. The schematic column comes from `signoff sim signoff/kurtrim.toml tia_ac tia_noise tia_loop system trim_ends linear_range --schematic`, run on the same sources. The model rows come from the model and are given in the Model section. Rows with seeds give the worst of the fixed-seed mismatch runs.
 
 | Row | Limit | tt sch | tt ext | slow_cold sch | slow_cold ext | fast_hot sch | fast_hot ext |
 |---|---|---|---|---|---|---|---|
@@ -78,6 +78,8 @@ The drift row is stated at typical only. Its bench also runs at the other two co
 kt_core alone, closed through its feedback network, is signed off as a drawn block by `signoff run signoff/kt_core.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and a transimpedance of 194.6, 215.6 and 172.1 kOhm at tt, slow_cold and fast_hot on the extracted layout.
 
 The trim search itself is judged by the logic bench, `benches/logic/run_logic.py`, which runs two Icarus testbenches. The first drives kurtrim_sar from a comparator model of the amplifier whose answer is wrong during auto-zero and until the slicer has settled. It runs every code, every transition exactly and a 1/64 step either side, offsets beyond both ends, `en` dropped at each clock of a search, and the clock stopped high or low in each phase of the search. It checks the end code, the timing of `cal`, `az` and `done`, and that `az` falls two clocks before each sample that a decision uses. The second counts output bits that are X or Z from the first assertion of `en`, while `cmp` is X whenever the search must not use it. `signoff sim signoff/kurtrim.toml logic --corner tt` gives 0 failures over 339 searches and 0 unknown output bits.
+
+The flow bench, `flow/run_flow.py`, takes kurtrim_sar through the stock ORFS flow on sky130hd with slow and fast corners, a 5% derate and a hold margin of 0.1 ns, then times the routed block in OpenROAD with one corner's slack at a time. The clock is constrained at its real 10 us period, so register paths have microseconds of slack, and the setup figure is set by the 2 ns bound that the SDC puts on the asynchronous inputs `cmp` and `en` up to their synchronisers. `signoff sim signoff/kurtrim.toml flow --corner tt` gives a worst setup slack of 1.40 ns at the slow corner, a worst hold slack of 0.090 ns at the fast corner (a removal check of the reset), and no routing, antenna or DRC violation, on 120 cells in a 60 by 60 um die.
 
 The same rows and the design margins also run at seven crossings of the specification's ranges (`signoff/crossings.toml`, see `doc/crossings.rst`), where every row is met.
 
@@ -111,6 +113,28 @@ The linear range is limited by the stage-2 headroom at the hot corners with a fa
 
 The 30 seeds of trim_range at typical give a sigma of 1.246 mV for the untrimmed offset on the extracted core, a ratio of 1.113 to the budget's total (budget bench 1.1196 mV). The sign-off run holds that ratio between 1/1.5 and 1.5 as a goal.
 
+## Model
+
+`model/kurtrim_amp.va` (compiled by OpenVAF into `build/model/`) stands in for stage 1, stage 2 and the trim DAC in `model/kt_core_model.spice`, while kt_feedback stays the kit's resistors and capacitors and kt_bias and kt_switches stay transistors. It holds a tanh pair into two load resistors at a and b with the input offset and the input noise (white and flicker), then a second stage with a dominant pole, a second pole and the zero of its compensation. Its gain falls towards each rail through two walls, with the gain-bandwidth kept, so `out` leaves a rail as fast as the transistors do and never drives x below vss. Each of the 63 DAC units and the half-step unit is an instance of its own, steered into a or b by its bit as the NMOS switch pair does, with its own error. The search stays the SystemVerilog in d_cosim.
+
+The `model` bench (`model/bench.py`, a signoff command bench) takes every parameter from the transistors at the same corner, through the run's own header and netlist, before it runs the model. The extracted core gives the open-loop gain and its poles, the open-loop transfer through both rails, the input noise as a follower, the trim transfer at all 64 codes and the half-step shift, and two steps through the trip point. Two Monte Carlo netlists at the corner give the spread of the untrimmed offset (50 copies of the two stages' leaf schematics) and of the unit current (200 copies of the unit stack). It then compares model and transistors on the closed-loop bandwidth of the whole circuit, the trim transfer and the settling, and runs 200 calibrations, each in an ngspice run of its own, with the offset and the 64 unit errors drawn from a fixed seed. Every figure below is from the model unless it says extracted core, and comes from `signoff sim signoff/kurtrim.toml model` at each corner, the same bench that `make check` runs:
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Worst offset after trim, 200 seeds | 0.66 mV | 0.72 mV | 0.66 mV | at most 1 mV |
+| Sigma of the offset after trim | 0.29 mV | 0.30 mV | 0.28 mV | |
+| Bandwidth, model against extracted core | 337.9 / 322.4 kHz | 253.7 / 254.9 kHz | 361.6 / 391.3 kHz | |
+| Bandwidth error | 4.8% | 0.5% | 7.6% | at most 10% |
+| Trim transfer, largest gap to the extracted core | 0.03 mV | 0.03 mV | 0.03 mV | |
+| Step through the trip point, extracted core / model | 35.4 / 34.4 us | 40.8 / 40.8 us | 32.6 / 32.5 us | |
+| Extremes of x over the 200 seeds | -4 mV to 1.03 V | -4 mV to 1.18 V | -5 mV to 0.85 V | |
+
+`make stats` runs the same bench at the three corners and draws the histograms of the trimmed offset and of the final codes into `doc/img/model_stats.png`:
+
+![200 calibrations of the model](doc/img/model_stats.png)
+
+A decision about half a step past the trip point, right after one 5 mV on the other side, takes 33 to 41 us on the extracted core, while the search samples 40 us after each code change. A seed near a transition can then end one code off, which is why the worst seed sits above half a step (design review, finding 28).
+
 ## Layout
 
 kt_core is drawn by `layout/kt_core.tcl`, a Magic script that places the kit's own device generators and draws every wire itself (`make layout`, into `build/layout/`). It is 155,934 um2 (about 708 by 220 um). The stage-1 pair is a common centroid of two pieces a side with dummies, RL a and b are interdigitated with end dummies, the stage-2 pair is a two-row common centroid whose dummies tie its n-well to vdd, and the lvt mirror is A B B A with end dummies. The 64 DAC unit stacks sit in an array inside a ring of dummy units, with bits 1 to 5 centred on the array. Cc and Cf are arrays of MIM units and Rf is six segments with end dummies. The routing of a and b is not symmetric (about 0.4 and 0.46 pF), which does not move the static offset.
@@ -125,7 +149,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with `vlnggen`, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, and the SKY130 kit under `$PDK_ROOT`. `signoff` judges what the project builds. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with `vlnggen`, OpenVAF, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, and the SKY130 kit under `$PDK_ROOT`. `signoff` judges what the project builds. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 These commands do all the set-up and the work:
 
@@ -135,6 +159,7 @@ make check      # the same build, the Python tests, then signoff run on signoff/
 make crossings  # the crossings run alone, and the table of doc/crossings.rst
 make picture    # the layout picture doc/img/kt_core_layout.png
 make flow       # kurtrim_sar through the stock ORFS flow on sky130hd into build/flow, with its slack and violations
+make stats      # the model's 200 calibrations at the three corners, and doc/img/model_stats.png
 ```
 
 They install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`. A whole `make check` took about 18 minutes on 8 cores here.
