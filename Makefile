@@ -5,7 +5,7 @@ CELLS := kt_bias kt_stage1 kt_stage2 kt_trimdac kt_feedback kt_switches
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists model layout picture demo test check crossings flow budget stats clean
+.PHONY: all netlists model layout picture demo test check crossings flow budget stats datasheet clean
 all: netlists cosim model
 
 build/python.stamp: requirements.txt
@@ -98,6 +98,21 @@ stats: all layout build/python.stamp
 	python3 model/plot_stats.py doc/img/model_stats.png \
 	  $(foreach corner,$(STATS_CORNERS),$(corner)=build/stats/$(corner)/spec/model/$(corner)/model_seeds.csv) \
 	  --source "signoff sim signoff/kurtrim.toml model at each corner, run by make stats"
+
+# The datasheet's tables and curves from the sign-off runs of make check. A run
+# whose values.csv is missing is made first, and one that exists is used as it is.
+DATASHEET_RUNS := build/signoff/kurtrim/spec/values.csv build/signoff/crossings/spec/values.csv
+
+build/signoff/%/spec/values.csv:
+	$(MAKE) all layout build/python.stamp
+	signoff run signoff/$*.toml
+
+datasheet: $(DATASHEET_RUNS) build/python.stamp
+	python3 -m measure.datasheet doc/datasheet_tables.rst
+	python3 -m measure.datasheet_plots build/signoff/kurtrim doc/img
+	python3 model/plot_stats.py doc/img/model_offset_histogram.png \
+	  $(foreach corner,$(STATS_CORNERS),$(corner)=build/signoff/kurtrim/spec/model/$(corner)/model_seeds.csv) \
+	  --source "make check: signoff run signoff/kurtrim.toml, bench model"
 
 clean:
 	rm -rf build

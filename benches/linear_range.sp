@@ -16,6 +16,7 @@ xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal az cmp kurtrim
 .control
 set num_threads=1
 dc ipd 0 8u 10n
+write linear_range.raw v(out)
 let rise = v(out) - v(out)[0]
 let photocurrent = 10n * vector(length(rise))
 let dark_gain = rise[1] / 10n

@@ -8,7 +8,7 @@ from . import figures, rawfile
 from .post import BIT_NAMES, OneLineParser, fail
 
 
-def draw(raw_path, png_path):
+def draw(raw_path, png_path, title=None, dpi=100):
     # Agg is chosen before pyplot loads, so no display is needed
     import matplotlib
     matplotlib.use("Agg")
@@ -21,7 +21,7 @@ def draw(raw_path, png_path):
         raise figures.MeasureError("en never rises, so the trim bits have no logic level")
     code = figures.trim_code([plot.vector(name) for name in BIT_NAMES], enable.max() / 2)
 
-    figure, (top, middle, bottom) = pyplot.subplots(3, 1, sharex=True, figsize=(8, 6), dpi=100)
+    figure, (top, middle, bottom) = pyplot.subplots(3, 1, sharex=True, figsize=(8, 6), dpi=dpi)
 
     top.plot(time, plot.vector("v(out)"), color="tab:blue")
     top.set_ylabel("out (V)")
@@ -39,6 +39,8 @@ def draw(raw_path, png_path):
 
     for axes in (top, middle, bottom):
         axes.grid(True, alpha=0.3)
+    if title:
+        figure.suptitle(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(png_path)
     pyplot.close(figure)
@@ -48,9 +50,11 @@ def main(argv=None):
     parser = OneLineParser(prog="measure.plot_system", description=__doc__)
     parser.add_argument("raw", help="system.raw of the run")
     parser.add_argument("png", help="picture to write")
+    parser.add_argument("--title", help="title above the curves")
+    parser.add_argument("--dpi", type=int, default=100)
     arguments = parser.parse_args(argv)
     try:
-        draw(arguments.raw, arguments.png)
+        draw(arguments.raw, arguments.png, arguments.title, arguments.dpi)
     except (rawfile.RawFileError, figures.MeasureError) as error:
         return fail("plot_system", error)
     except Exception as error:

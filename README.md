@@ -135,6 +135,7 @@ make check      # the same build, the Python tests, then signoff run on signoff/
 make crossings  # the crossings run alone, and the table of doc/crossings.rst
 make picture    # the layout picture doc/img/kt_core_layout.png
 make flow       # kurtrim_sar through the stock ORFS flow on sky130hd into build/flow, with its slack and violations
+make datasheet  # the tables and curves of doc/datasheet.rst from the runs of make check, which are made first if missing
 ```
 
 They install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`. A whole `make check` took about 18 minutes on 8 cores here.
@@ -154,4 +155,4 @@ They install the Python packages of `requirements.txt` first. CI runs `.ci/run`,
 | `design/` | offset budget, its Pelgrom extraction and the DAC schematic generator |
 | `signoff/` | sign-off configurations (kurtrim, kt_core, crossings), the locked limits and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossings, plots |
+| `doc/` | datasheet (its tables and curves written by `make datasheet`), design review, design failures, crossings, plots |
