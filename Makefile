@@ -95,7 +95,7 @@ stats: all layout build/python.stamp
 	    > build/stats/$$corner.log 2>&1 & \
 	done; wait
 	@for corner in $(STATS_CORNERS); do tail -n 3 build/stats/$$corner.log; done
-	python3 model/plot_stats.py doc/img/model_stats.png \
+	python3 model/plot_stats.py doc/img/model_offset_histogram.png \
 	  $(foreach corner,$(STATS_CORNERS),$(corner)=build/stats/$(corner)/spec/model/$(corner)/model_seeds.csv) \
 	  --source "signoff sim signoff/kurtrim.toml model at each corner, run by make stats"
 

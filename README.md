@@ -129,9 +129,9 @@ The `model` bench (`model/bench.py`, a signoff command bench) takes every parame
 | Step through the trip point, extracted core / model | 35.4 / 34.4 us | 40.8 / 40.8 us | 32.6 / 32.5 us | |
 | Extremes of x over the 200 seeds | -4 mV to 1.03 V | -4 mV to 1.18 V | -5 mV to 0.85 V | |
 
-`make stats` runs the same bench at the three corners and draws the histograms of the trimmed offset and of the final codes into `doc/img/model_stats.png`:
+`make stats` runs the same bench at the three corners and draws the histograms of the trimmed offset and of the final codes into `doc/img/model_offset_histogram.png`:
 
-![200 calibrations of the model](doc/img/model_stats.png)
+![200 calibrations of the model](doc/img/model_offset_histogram.png)
 
 A decision about half a step past the trip point, right after one 5 mV on the other side, takes 33 to 41 us on the extracted core, while the search samples 40 us after each code change. A seed near a transition can then end one code off, which is why the worst seed sits above half a step (design review, finding 28).
 
@@ -159,7 +159,7 @@ make check      # the same build, the Python tests, then signoff run on signoff/
 make crossings  # the crossings run alone, and the table of doc/crossings.rst
 make picture    # the layout picture doc/img/kt_core_layout.png
 make flow       # kurtrim_sar through the stock ORFS flow on sky130hd into build/flow, with its slack and violations
-make stats      # the model's 200 calibrations at the three corners, and doc/img/model_stats.png
+make stats      # the model's 200 calibrations at the three corners, and doc/img/model_offset_histogram.png
 make datasheet  # the tables and curves of doc/datasheet.rst from the runs of make check, which are made first if missing
 ```
 
