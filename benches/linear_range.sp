@@ -10,16 +10,16 @@ cload out 0 10p
 
 xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal az cmp kurtrim
 
-* The small-signal transimpedance comes from the first 10 nA step. The
+* The small-signal transimpedance comes from the first 40 nA step. The
 * large-signal one, (out - out at dark) / I, falls through 99% of it where
 * stage 2 runs out of headroom.
 .control
 set num_threads=1
-dc ipd 0 8u 10n
+dc ipd 0 8u 40n
 write linear_range.raw v(out)
 let rise = v(out) - v(out)[0]
-let photocurrent = 10n * vector(length(rise))
-let dark_gain = rise[1] / 10n
+let photocurrent = 40n * vector(length(rise))
+let dark_gain = rise[1] / 40n
 let ratio = rise / (dark_gain * photocurrent + 1e-30)
 meas dc compressed when ratio = 0.99 fall = 1
 let compressed_ua = compressed * 1e6

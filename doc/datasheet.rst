@@ -232,7 +232,9 @@ because two of the three blocks are still schematics.
 The model rows come from the Verilog-A model of the amplifier and DAC units.
 Its parameters are measured on the extracted core at each corner, and it then
 runs 200 calibrations, each with its own draw of the input offset and the unit
-currents. The bandwidth row compares the closed-loop bandwidth of the whole
+currents. The calibrations run with a small model of the switches and slicer,
+and four of them (the first three seeds and the worst) run again with the
+transistors of kt_switches. The bandwidth row compares the closed-loop bandwidth of the whole
 circuit on the model with that on the transistors. The logic rows come from two
 Icarus testbenches of kurtrim_sar. The first drives the search from a
 comparator model through every code, with ``en`` dropped and the clock stopped

@@ -291,9 +291,10 @@ corners.
        fitted to the open-loop transfer that the block bench sweeps at the
        same corner, and its output is clamped smoothly to the range of that
        sweep.
-     - model bench: out_min_v, out_max_v, x_min_v and x_max_v over the 200
-       seeds (x stays within -5 mV of vss), and settle_error_pct against the
-       transistors
+     - model bench: out_min_v and out_max_v over the 200 seeds, x_min_v and
+       x_max_v in the four seeds run again with the transistors of
+       kt_switches (x stays within -5 mV of vss), switches_code_changes (0 at
+       every corner), and settle_error_pct against the extracted core
    * - 26
      - An operating point cannot see a slicer coupled through Cs: the drift
        bench's search read the same cmp for every bit, and the margins

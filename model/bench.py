@@ -37,6 +37,12 @@ MODEL_RL = 15e3
 SWEEP = 0.03
 SWEEP_STEP = 50e-6
 
+# The 200 calibrations run with the small model of the switches and slicer,
+# and CHECK_SEEDS of them again with the transistors of kt_switches
+CALIBRATION_TOP = "kurtrim_model_calibration"
+SWITCHES_TOP = "kurtrim_model"
+CHECK_SEEDS = 4
+
 # Calibration transient: cal falls near 550 us
 STOP = 610e-6
 SETTLED = (580e-6, 610e-6)
@@ -131,6 +137,7 @@ def unit_errors(errors):
 def model_lines(params, errors=None):
     return [f".include {leaf}" for leaf in LEAVES if leaf.name == "kt_feedback.spice"] + [
         f".include {ROOT / 'model' / 'kt_core_model.spice'}",
+        f".include {ROOT / 'model' / 'kt_switches_model.spice'}",
         f".include {ROOT / 'model' / 'kurtrim_model.spice'}",
         *model_params(params),
         *unit_errors(errors if errors is not None else np.zeros(UNITS + 1)),
@@ -525,7 +532,7 @@ def search_lines():
     return text.splitlines()
 
 
-def calibrate(corner, values, seed, vos, errors):
+def calibrate(corner, values, seed, vos, errors, top=CALIBRATION_TOP):
     """One calibration, in an ngspice run of its own: runs chained by reset
     drifted from a fresh run after about twenty seeds under the sign-off
     start-up file, so no state is carried from one seed to the next."""
@@ -536,7 +543,7 @@ def calibrate(corner, values, seed, vos, errors):
         "cpd pd 0 20p",
         "ipd pd 0 0",
         "cload out 0 10p",
-        "xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal az cmp kurtrim_model",
+        f"xdut vdd 0 ibias vref pd out en t0 t1 t2 t3 t4 t5 cal az cmp {top}",
         *osdi_control(),
         "save v(out) v(vref) v(xdut.xswitches.x) " + " ".join(f"v(t{bit})" for bit in range(BITS)),
         f"tran 1u {STOP}",
@@ -549,7 +556,8 @@ def calibrate(corner, values, seed, vos, errors):
         " $&out_min $&out_max $&x_min $&x_max",
         ".endc", ".end",
     ]
-    row = echoed(run_ngspice(corner.folder, f"seed{seed}", lines), "seed", 1)[0]
+    name = f"seed{seed}" if top == CALIBRATION_TOP else f"seed{seed}_switches"
+    row = echoed(run_ngspice(corner.folder, name, lines), "seed", 1)[0]
     number, out, vref, *bits, out_min, out_max, x_min, x_max = row
     if int(number) != seed:
         raise BenchError(f"seed {seed}: the run reports seed {int(number)}")
@@ -563,10 +571,16 @@ def calibrate(corner, values, seed, vos, errors):
 
 def calibrations(corner, measured, values, workers):
     vos_draws, unit_draws = draws(SEEDS)
-    jobs = [(seed, values["model_vos"] + measured["offset_sigma_v"] * vos_draws[seed],
-             measured["unit_sigma"] * unit_draws[seed]) for seed in range(SEEDS)]
+    jobs = {seed: (seed, values["model_vos"] + measured["offset_sigma_v"] * vos_draws[seed],
+                   measured["unit_sigma"] * unit_draws[seed]) for seed in range(SEEDS)}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: calibrate(corner, values, *job), jobs))
+        results = list(pool.map(lambda job: calibrate(corner, values, *job), jobs.values()))
+
+        # The first seeds and the worst one again with the transistors of kt_switches
+        worst = max(results, key=lambda row: abs(row["offset_v"]))["seed"]
+        checked = sorted(set(range(CHECK_SEEDS - 1)) | {worst})
+        checks = list(pool.map(lambda seed: calibrate(corner, values, *jobs[seed], top=SWITCHES_TOP), checked))
+    return results, checks
 
 
 def main(argv=None):
@@ -584,17 +598,18 @@ def main(argv=None):
                                control=osdi_control())
         transistors = bandwidth(corner, "kurtrim", "core_ac")
 
-        results = calibrations(corner, measured, values, arguments.workers)
+        results, checks = calibrations(corner, measured, values, arguments.workers)
     except (BenchError, rawfile.RawFileError, figures.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     (corner.folder / "model_parameters.json").write_text(json.dumps(
         {"measured": measured, "model": values}, indent=1) + "\n")
-    with open(corner.folder / "model_seeds.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(results[0]))
-        writer.writeheader()
-        writer.writerows(results)
+    for name, rows in (("model_seeds.csv", results), ("model_seeds_switches.csv", checks)):
+        with open(corner.folder / name, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows(rows)
 
     offsets = np.array([row["offset_v"] for row in results])
     figures_out = {
@@ -615,8 +630,11 @@ def main(argv=None):
         "a0_db": 20 * math.log10(measured["a0"]),
         "out_min_v": min(row["out_min_v"] for row in results),
         "out_max_v": max(row["out_max_v"] for row in results),
-        "x_min_v": min(row["x_min_v"] for row in results),
-        "x_max_v": max(row["x_max_v"] for row in results),
+        "switches_code_changes": sum(check["code"] != results[check["seed"]]["code"] for check in checks),
+        "switches_offset_change_mv": max(abs(check["offset_v"] - results[check["seed"]]["offset_v"])
+                                         for check in checks) * 1e3,
+        "x_min_v": min(row["x_min_v"] for row in checks),
+        "x_max_v": max(row["x_max_v"] for row in checks),
         "codes_at_ends": sum(row["code"] in (0, UNITS) for row in results),
     }
     for name, value in figures_out.items():

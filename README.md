@@ -115,9 +115,9 @@ The 30 seeds of trim_range at typical give a sigma of 1.246 mV for the untrimmed
 
 ## Model
 
-`model/kurtrim_amp.va` (compiled by OpenVAF into `build/model/`) stands in for stage 1, stage 2 and the trim DAC in `model/kt_core_model.spice`, while kt_feedback stays the kit's resistors and capacitors and kt_bias and kt_switches stay transistors. It holds a tanh pair into two load resistors at a and b with the input offset and the input noise (white and flicker), then a second stage with a dominant pole, a second pole and the zero of its compensation. Its gain falls towards each rail through two walls, with the gain-bandwidth kept, so `out` leaves a rail as fast as the transistors do and never drives x below vss. Each of the 63 DAC units and the half-step unit is an instance of its own, steered into a or b by its bit as the NMOS switch pair does, with its own error. The search stays the SystemVerilog in d_cosim.
+`model/kurtrim_amp.va` (compiled by OpenVAF into `build/model/`) stands in for stage 1, stage 2 and the trim DAC in `model/kt_core_model.spice`, while kt_feedback stays the kit's resistors and capacitors and kt_bias stays transistors. kt_switches stays transistors in the bandwidth run, and the 200 calibrations use `model/kt_switches_model.spice`, a small model of the mode switches and the auto-zeroed slicer, which runs a calibration in a third of the time. It holds a tanh pair into two load resistors at a and b with the input offset and the input noise (white and flicker), then a second stage with a dominant pole, a second pole and the zero of its compensation. Its gain falls towards each rail through two walls, with the gain-bandwidth kept, so `out` leaves a rail as fast as the transistors do and never drives x below vss. Each of the 63 DAC units and the half-step unit is an instance of its own, steered into a or b by its bit as the NMOS switch pair does, with its own error. The search stays the SystemVerilog in d_cosim.
 
-The `model` bench (`model/bench.py`, a signoff command bench) takes every parameter from the transistors at the same corner, through the run's own header and netlist, before it runs the model. The extracted core gives the open-loop gain and its poles, the open-loop transfer through both rails, the input noise as a follower, the trim transfer at all 64 codes and the half-step shift, and two steps through the trip point. Two Monte Carlo netlists at the corner give the spread of the untrimmed offset (50 copies of the two stages' leaf schematics) and of the unit current (200 copies of the unit stack). It then compares model and transistors on the closed-loop bandwidth of the whole circuit, the trim transfer and the settling, and runs 200 calibrations, each in an ngspice run of its own, with the offset and the 64 unit errors drawn from a fixed seed. Every figure below is from the model unless it says extracted core, and comes from `signoff sim signoff/kurtrim.toml model` at each corner, the same bench that `make check` runs:
+The `model` bench (`model/bench.py`, a signoff command bench) takes every parameter from the transistors at the same corner, through the run's own header and netlist, before it runs the model. The extracted core gives the open-loop gain and its poles, the open-loop transfer through both rails, the input noise as a follower, the trim transfer at all 64 codes and the half-step shift, and two steps through the trip point. Two Monte Carlo netlists at the corner give the spread of the untrimmed offset (50 copies of the two stages' leaf schematics) and of the unit current (200 copies of the unit stack). It then compares model and transistors on the closed-loop bandwidth of the whole circuit, the trim transfer and the settling, and runs 200 calibrations, each in an ngspice run of its own, with the offset and the 64 unit errors drawn from a fixed seed. The first three seeds and the worst one run again with the transistors of kt_switches, and the bench prints how many of them end on another code. Every figure below is from the model unless it says extracted core, and comes from `signoff sim signoff/kurtrim.toml model` at each corner, the same bench that `make check` runs:
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -127,7 +127,8 @@ The `model` bench (`model/bench.py`, a signoff command bench) takes every parame
 | Bandwidth error | 4.8% | 0.5% | 7.6% | at most 10% |
 | Trim transfer, largest gap to the extracted core | 0.03 mV | 0.03 mV | 0.03 mV | |
 | Step through the trip point, extracted core / model | 35.4 / 34.4 us | 40.8 / 40.8 us | 32.6 / 32.5 us | |
-| Extremes of x over the 200 seeds | -4 mV to 1.03 V | -4 mV to 1.18 V | -5 mV to 0.85 V | |
+| Seeds that end on another code with the transistors of kt_switches, of 4 | 0 | 0 | 0 | |
+| Extremes of x in those 4 seeds | -4 mV to 1.03 V | -4 mV to 1.18 V | -5 mV to 0.85 V | |
 
 `make stats` runs the same bench at the three corners and draws the histograms of the trimmed offset and of the final codes into `doc/img/model_offset_histogram.png`:
 
