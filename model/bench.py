@@ -150,16 +150,22 @@ def osdi_control():
 
 # block benches on the transistors
 
-def core_bench(corner, core, extra=()):
-    """The core alone with its bias, loop broken at inn for AC and closed for DC."""
+def loaded_core(corner, core, inputs=("vref", "inn")):
+    """The core with its bias at the untrimmed code, with 10 pF on out and the photodiode's 20 pF on fb."""
     return [
         f".include {ROOT / 'benches' / 'fixture.sp'}",
         "ven en 0 {vdd}",
         "xbias vdd 0 ibias en vbp vbdac kt_bias",
-        f"xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb {core}",
+        f"xcore vdd 0 {inputs[0]} {inputs[1]} vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb {core}",
         *code_sources(0b100000, False, corner.vdd),
         "cload out 0 10p",
         "cpd fb 0 20p",
+    ]
+
+
+def core_bench(corner, core, extra=()):
+    """The core alone with its bias, loop broken at inn for AC and closed for DC."""
+    return loaded_core(corner, core) + [
         "lservo fb inn 1g",
         "cdrive inn drive 1",
         "vdrive drive 0 dc 0 ac 1",
@@ -228,14 +234,7 @@ def fit_poles(frequency, gain, loop):
 
 def transfer(corner):
     """Open-loop DC transfer of the core: out against vid, swept through both rails."""
-    lines = corner.start("model bench: open-loop transfer of the core") + [
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-        "ven en 0 {vdd}",
-        "xbias vdd 0 ibias en vbp vbdac kt_bias",
-        "xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb kt_core",
-        *code_sources(0b100000, False, corner.vdd),
-        "cload out 0 10p",
-        "cpd fb 0 20p",
+    lines = corner.start("model bench: open-loop transfer of the core") + loaded_core(corner, "kt_core") + [
         f"vinn inn 0 {VREF}",
         ".control", "set num_threads=1",
         f"dc vinn {VREF - SWEEP} {VREF + SWEEP} {SWEEP_STEP}",
@@ -261,14 +260,7 @@ def settling(corner, core, trip, extra=(), control=()):
     times = {}
     for name, sign in (("fall", 1), ("rise", -1)):
         start, end = VREF - (trip + sign * STEP_FROM), VREF - (trip - sign * STEP_TO)
-        lines = corner.start(f"model bench: {name}ing step of {core}") + list(extra) + [
-            f".include {ROOT / 'benches' / 'fixture.sp'}",
-            "ven en 0 {vdd}",
-            "xbias vdd 0 ibias en vbp vbdac kt_bias",
-            f"xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb {core}",
-            *code_sources(0b100000, False, corner.vdd),
-            "cload out 0 10p",
-            "cpd fb 0 20p",
+        lines = corner.start(f"model bench: {name}ing step of {core}") + list(extra) + loaded_core(corner, core) + [
             f"vinn inn 0 pwl(0 {start} {STEP_AT} {start} {STEP_AT + 10e-9} {end})",
             *(control or [".control", "set num_threads=1"]),
             f"tran 0.1u {STEP_AT + 100e-6}",
@@ -310,14 +302,8 @@ def wall_terms(walls, level):
 
 def input_noise(corner):
     """Input voltage noise of the core as a follower, fitted to white plus flicker."""
-    lines = corner.start("model bench: input noise of the core as a follower") + [
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-        "ven en 0 {vdd}",
-        "xbias vdd 0 ibias en vbp vbdac kt_bias",
-        "xcore vdd 0 inp out vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb kt_core",
-        *code_sources(0b100000, False, corner.vdd),
-        "cload out 0 10p",
-        "cpd fb 0 20p",
+    lines = corner.start("model bench: input noise of the core as a follower") + \
+        loaded_core(corner, "kt_core", inputs=("inp", "out")) + [
         f"vin inp 0 dc {VREF} ac 1",
         ".control", "set num_threads=1",
         "noise v(out) vin dec 20 10 1meg", "setplot previous", "write noise.raw inoise_spectrum",

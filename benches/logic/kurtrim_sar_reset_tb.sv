@@ -5,7 +5,6 @@
 module kurtrim_sar_reset_tb;
 
   localparam real PERIOD = 10000.0;
-  localparam real SETTLE_TIME = 2.0 * PERIOD - 100.0;
   localparam real OFFSET = 7.3;
   localparam int SEARCH_CLOCKS = 70;
   localparam int MESSAGE_LIMIT = 20;
@@ -18,8 +17,6 @@ module kurtrim_sar_reset_tb;
   logic       az;
   logic       done;
 
-  logic settled = 1'b0;
-  int   az_changes = 0;
   bit   counting = 1'b0;
   int   samples = 0;
   int   unknowns = 0;
@@ -45,20 +42,7 @@ module kurtrim_sar_reset_tb;
   // Slicer
   // cmp is unknown whenever the search must not use it: with en low, in
   // amplify mode, during auto-zero and until the slicer has settled.
-  task automatic settle(int change);
-    #(SETTLE_TIME);
-    if (change == az_changes) settled = 1'b1;
-  endtask
-
-  always @(az) begin
-    az_changes++;
-    settled = 1'b0;
-    if (az === 1'b0) begin
-      fork
-        settle(az_changes);
-      join_none
-    end
-  end
+  `include "slicer_settle.svh"
 
   assign cmp = (cal === 1'b1 && az === 1'b0 && settled) ? ((OFFSET + real'(t) - 32.5) > 0.0) : 1'bx;
 

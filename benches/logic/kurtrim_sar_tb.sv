@@ -28,7 +28,6 @@ module kurtrim_sar_tb;
   localparam real VREF = 0.5;
   localparam real GAIN = 500.0;
   localparam real STEP = 0.8e-3;
-  localparam real SETTLE_TIME = 2.0 * PERIOD - 100.0;
 
   // Exact in binary, so the offsets either side of a transition stay exact
   localparam real NUDGE = 1.0 / 64.0;
@@ -42,8 +41,6 @@ module kurtrim_sar_tb;
   logic       done;
 
   real  offset = 0.0;
-  logic settled = 1'b0;
-  int   az_changes = 0;
 
   bit hold_high = 1'b0;
   bit hold_low = 1'b0;
@@ -98,20 +95,7 @@ module kurtrim_sar_tb;
     return out > VREF;
   endfunction
 
-  task automatic settle(int change);
-    #(SETTLE_TIME);
-    if (change == az_changes) settled = 1'b1;
-  endtask
-
-  always @(az) begin
-    az_changes++;
-    settled = 1'b0;
-    if (az === 1'b0) begin
-      fork
-        settle(az_changes);
-      join_none
-    end
-  end
+  `include "slicer_settle.svh"
 
   assign cmp = out_above_vref(offset, t, cal) ^ !settled;
 

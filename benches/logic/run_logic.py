@@ -62,7 +62,7 @@ def run_bench(top, field, work_dir):
     image = work_dir / f"{top}.vvp"
 
     run_tool(
-        [iverilog, "-g2012", "-s", top, "-o", str(image), str(BENCH_DIR / f"{top}.sv"), str(RTL)],
+        [iverilog, "-g2012", "-I", str(BENCH_DIR), "-s", top, "-o", str(image), str(BENCH_DIR / f"{top}.sv"), str(RTL)],
         work_dir / f"{top}.compile.log",
     )
     log_path = work_dir / f"{top}.log"

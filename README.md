@@ -148,6 +148,17 @@ The demo run (`make demo`, extracted core at typical) calibrates and then amplif
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
+## Planted faults
+
+Each sign-off run applies its planted faults to a copy of the project, as patches in `tests/faults/`, and expects the named row or check to fail:
+
+| Fault | Slip | Configuration | Must fail |
+|---|---|---|---|
+| miller_to_a | the Miller network of stage 2 returned to a instead of b, in the drawn core | kurtrim | phase_margin |
+| half_unit_to_bit0 | the half-step unit's stack wired to bit 0's drain, in the DAC schematic and the drawn array | kurtrim | offset_after_trim_seeds (the model takes the transfer from the extracted core) |
+| bit_kept_when_high | the search keeps a trial bit when the synchronised `cmp` is high | kurtrim | logic_bench |
+| dac_steering_to_a | every b-side steering switch of the DAC drawn onto a | kt_core | LVS |
+
 ## Using it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with `vlnggen`, OpenVAF, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, and the SKY130 kit under `$PDK_ROOT`. `signoff` judges what the project builds. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -164,7 +175,7 @@ make stats      # the model's 200 calibrations at the three corners, and doc/img
 make datasheet  # the tables and curves of doc/datasheet.rst from the runs of make check, which are made first if missing
 ```
 
-They install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`. A whole `make check` took about 18 minutes on 8 cores here.
+They install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`. A whole `make check` took about 22 minutes on 8 cores here.
 
 ## Layout of the repository
 
