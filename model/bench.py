@@ -115,8 +115,11 @@ class Corner:
 
 
 def code_sources(code, cal, vdd):
-    lines = [f"vt{bit} t{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
-    return lines + [f"vcal cal 0 {vdd if cal else 0}"]
+    """Logic levels on the trim and cal pins, each through 1 kOhm as a standard cell drives them."""
+    lines = []
+    for bit in range(BITS):
+        lines += [f"vt{bit} t{bit}_drive 0 {vdd if code >> bit & 1 else 0}", f"rt{bit} t{bit}_drive t{bit} 1k"]
+    return lines + [f"vcal cal_drive 0 {vdd if cal else 0}", "rcal cal_drive cal 1k"]
 
 
 def alter_code(code, cal, vdd):
@@ -235,7 +238,8 @@ def fit_poles(frequency, gain, loop):
 def transfer(corner):
     """Open-loop DC transfer of the core: out against vid, swept through both rails."""
     lines = corner.start("model bench: open-loop transfer of the core") + loaded_core(corner, "kt_core") + [
-        f"vinn inn 0 {VREF}",
+        f"vinn inn_drive 0 {VREF}",
+        "rinn inn_drive inn 500",
         ".control", "set num_threads=1",
         f"dc vinn {VREF - SWEEP} {VREF + SWEEP} {SWEEP_STEP}",
         "write transfer.raw v(out) v(vref)",
@@ -261,7 +265,8 @@ def settling(corner, core, trip, extra=(), control=()):
     for name, sign in (("fall", 1), ("rise", -1)):
         start, end = VREF - (trip + sign * STEP_FROM), VREF - (trip - sign * STEP_TO)
         lines = corner.start(f"model bench: {name}ing step of {core}") + list(extra) + loaded_core(corner, core) + [
-            f"vinn inn 0 pwl(0 {start} {STEP_AT} {start} {STEP_AT + 10e-9} {end})",
+            f"vinn inn_drive 0 pwl(0 {start} {STEP_AT} {start} {STEP_AT + 10e-9} {end})",
+            "rinn inn_drive inn 500",
             *(control or [".control", "set num_threads=1"]),
             f"tran 0.1u {STEP_AT + 100e-6}",
             f"meas tran crossing when v(out)={VREF} {name}=1 td={STEP_AT}",
