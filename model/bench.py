@@ -23,7 +23,8 @@ from measure import figures, rawfile  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "kurtrim_amp.osdi"
 TRIMDAC = ROOT / "build" / "netlist" / "kt_trimdac.spice"
-LEAVES = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("kt_stage1", "kt_stage2", "kt_feedback")]
+STAGES = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("kt_stage1", "kt_stage2")]
+FEEDBACK = ROOT / "build" / "netlist" / "kt_feedback.spice"
 
 BITS = 6
 UNITS = (1 << BITS) - 1
@@ -98,7 +99,7 @@ class Corner:
         self.folder = Path(environ["SIGNOFF_DIR"])
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.name = environ.get("SIGNOFF_CORNER", "")
-        for path in (self.header, self.netlist, OSDI, TRIMDAC, *LEAVES):
+        for path in (self.header, self.netlist, OSDI, TRIMDAC, *STAGES, FEEDBACK):
             if not path.is_file():
                 raise BenchError(f"{path} is missing (make all builds the netlists and the model)")
 
@@ -138,7 +139,8 @@ def unit_errors(errors):
 
 
 def model_lines(params, errors=None):
-    return [f".include {leaf}" for leaf in LEAVES if leaf.name == "kt_feedback.spice"] + [
+    return [
+        f".include {FEEDBACK}",
         f".include {ROOT / 'model' / 'kt_core_model.spice'}",
         f".include {ROOT / 'model' / 'kt_switches_model.spice'}",
         f".include {ROOT / 'model' / 'kurtrim_model.spice'}",
@@ -330,7 +332,7 @@ def input_noise(corner):
 def offset_spread(corner):
     """Untrimmed offset of the two stages as a follower, one draw for each copy."""
     lines = corner.start("model bench: offset spread of the two stages", mismatch=True) + [
-        f".include {LEAVES[0]}", f".include {LEAVES[1]}",
+        *[f".include {stage}" for stage in STAGES],
         f".include {ROOT / 'benches' / 'fixture.sp'}",
         "ven en 0 {vdd}",
         "xbias vdd 0 ibias en vbp vbdac kt_bias",
@@ -496,7 +498,6 @@ def transfer_error(model, transistors):
 
 def bandwidth(corner, top, name, extra=(), control=()):
     lines = corner.start(f"model bench: transimpedance of {top}") + list(extra) + [
-        f".include {ROOT / 'spice' / 'kurtrim.spice'}" if top == "kurtrim" else "",
         f".include {ROOT / 'benches' / 'fixture.sp'}",
         f".include {ROOT / 'benches' / 'amplify_inputs.sp'}",
         "cpd pd 0 20p",
@@ -587,7 +588,7 @@ def main(argv=None):
         model = bandwidth(corner, "kurtrim_model", "model_ac", extra=model_lines(values), control=osdi_control())
         model_steps = settling(corner, "kt_core_model", measured["trip_v"], extra=model_lines(values),
                                control=osdi_control())
-        transistors = bandwidth(corner, "kurtrim", "core_ac")
+        transistors = bandwidth(corner, "kurtrim", "core_ac", extra=[f".include {ROOT / 'spice' / 'kurtrim.spice'}"])
 
         results, checks = calibrations(corner, measured, values, arguments.workers)
     except (BenchError, rawfile.RawFileError, figures.MeasureError, OSError) as error:
