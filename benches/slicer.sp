@@ -46,6 +46,7 @@ let float_end = az_fall + 40u
 let low_step = -30m
 let high_step = 30m
 let rising = 0
+let residual = 0
 let target = 0
 let lo = 0
 let hi = 0
@@ -75,11 +76,25 @@ let above_mv = 0
 * planted offsets that hold out 1 mV below and 1 mV above vref, by bisection
 * of operating points with the slicer in auto-zero
 alter vplant = $&low_step
+destroy all
+let residual = 1e9
 op
-let rising = v(out) - v(vref)
+let residual = v(out) - v(vref)
+if residual ge 1e8
+  echo "slicer: no operating point"
+  quit 1
+end
+let rising = residual
 alter vplant = $&high_step
+destroy all
+let residual = 1e9
 op
-let rising = v(out) - v(vref) - rising
+let residual = v(out) - v(vref)
+if residual ge 1e8
+  echo "slicer: no operating point"
+  quit 1
+end
+let rising = residual - rising
 if rising le 0
   echo "slicer: out does not rise with the planted offset"
   quit 1
@@ -92,8 +107,15 @@ repeat 2
   repeat 36
     let mid = (lo + hi) / 2
     alter vplant = $&mid
+    destroy all
+    let residual = 1e9
     op
-    if v(out) - v(vref) gt target
+    let residual = v(out) - v(vref)
+    if residual ge 1e8
+      echo "slicer: no operating point"
+      quit 1
+    end
+    if residual gt target
       let hi = mid
     else
       let lo = mid
@@ -112,6 +134,11 @@ let gain = 2m / (step_above - step_below)
 * and out against vref there.
 let mid = step_below
 alter vplant = $&mid
+destroy all
+let cmp_sample = -1
+let cmp_end = -1
+let held = 1e9
+let az_current = 1e9
 tran 50n 61u
 meas tran cmp_sample_v find v(cmp) at=$&sample
 meas tran cmp_end_v find v(cmp) at=$&float_end
@@ -120,14 +147,26 @@ meas tran vref_end find v(vref) at=$&float_end
 let cmp_sample = cmp_sample_v gt v(vdd)[0] / 2
 let cmp_end = cmp_end_v gt v(vdd)[0] / 2
 let held = out_end - vref_end
+if (cmp_sample lt 0) | (cmp_end lt 0) | (held ge 1e8)
+  echo "slicer: a measure of the transient failed"
+  quit 1
+end
 meas tran slicer_current avg i(vslicer) from=15u to=19u
 let az_current = -1e6 * slicer_current
+if az_current ge 1e8
+  echo "slicer: no supply current in auto-zero"
+  quit 1
+end
 let below_sample = cmp_sample
 let below_end = cmp_end
 let held_below = held
 
 let mid = step_above
 alter vplant = $&mid
+destroy all
+let cmp_sample = -1
+let cmp_end = -1
+let held = 1e9
 tran 50n 61u
 meas tran cmp_sample_v find v(cmp) at=$&sample
 meas tran cmp_end_v find v(cmp) at=$&float_end
@@ -136,6 +175,10 @@ meas tran vref_end find v(vref) at=$&float_end
 let cmp_sample = cmp_sample_v gt v(vdd)[0] / 2
 let cmp_end = cmp_end_v gt v(vdd)[0] / 2
 let held = out_end - vref_end
+if (cmp_sample lt 0) | (cmp_end lt 0) | (held ge 1e8)
+  echo "slicer: a measure of the transient failed"
+  quit 1
+end
 let above_sample = cmp_sample
 let above_end = cmp_end
 let held_above = held
@@ -162,7 +205,11 @@ if below_end eq 1
   let held_hi = held_below
   let mid = step_below - 19m / gain
   alter vplant = $&mid
-  tran 50n 61u
+  destroy all
+let cmp_sample = -1
+let cmp_end = -1
+let held = 1e9
+tran 50n 61u
   meas tran cmp_sample_v find v(cmp) at=$&sample
   meas tran cmp_end_v find v(cmp) at=$&float_end
   meas tran out_end find v(out) at=$&float_end
@@ -170,6 +217,10 @@ if below_end eq 1
   let cmp_sample = cmp_sample_v gt v(vdd)[0] / 2
   let cmp_end = cmp_end_v gt v(vdd)[0] / 2
   let held = out_end - vref_end
+if (cmp_sample lt 0) | (cmp_end lt 0) | (held ge 1e8)
+  echo "slicer: a measure of the transient failed"
+  quit 1
+end
   let lo = mid
   let held_lo = held
   if cmp_end eq 1
@@ -183,7 +234,11 @@ if above_end eq 0
   let held_lo = held_above
   let mid = step_above + 19m / gain
   alter vplant = $&mid
-  tran 50n 61u
+  destroy all
+let cmp_sample = -1
+let cmp_end = -1
+let held = 1e9
+tran 50n 61u
   meas tran cmp_sample_v find v(cmp) at=$&sample
   meas tran cmp_end_v find v(cmp) at=$&float_end
   meas tran out_end find v(out) at=$&float_end
@@ -191,6 +246,10 @@ if above_end eq 0
   let cmp_sample = cmp_sample_v gt v(vdd)[0] / 2
   let cmp_end = cmp_end_v gt v(vdd)[0] / 2
   let held = out_end - vref_end
+if (cmp_sample lt 0) | (cmp_end lt 0) | (held ge 1e8)
+  echo "slicer: a measure of the transient failed"
+  quit 1
+end
   let hi = mid
   let held_hi = held
   if cmp_end eq 0
@@ -206,7 +265,11 @@ end
 repeat 10
   let mid = (lo + hi) / 2
   alter vplant = $&mid
-  tran 50n 61u
+  destroy all
+let cmp_sample = -1
+let cmp_end = -1
+let held = 1e9
+tran 50n 61u
   meas tran cmp_sample_v find v(cmp) at=$&sample
   meas tran cmp_end_v find v(cmp) at=$&float_end
   meas tran out_end find v(out) at=$&float_end
@@ -214,6 +277,10 @@ repeat 10
   let cmp_sample = cmp_sample_v gt v(vdd)[0] / 2
   let cmp_end = cmp_end_v gt v(vdd)[0] / 2
   let held = out_end - vref_end
+if (cmp_sample lt 0) | (cmp_end lt 0) | (held ge 1e8)
+  echo "slicer: a measure of the transient failed"
+  quit 1
+end
   if cmp_end eq 1
     let hi = mid
     let held_hi = held

@@ -10,6 +10,9 @@ MIN_LOGIC_SWING = 0.5
 # the smallest photocurrent step that counts as a pulse
 MIN_PULSE_STEP = 1e-12
 
+# wait after the probe's edge before out is read at the next code
+PROBE_SETTLE = 20e-6
+
 # gain margin reported when the phase never reaches -180 degrees in the sweep
 NO_PHASE_CROSSING_DB = 99.0
 
@@ -284,7 +287,9 @@ def system_figures(time, signals):
     """Calibration, offset, pulse gain and supply current of the whole circuit.
 
     signals holds en, done, out, vref, supply (the branch current of vvdd),
-    ipd (the photocurrent) and bits (t0 to t5).
+    ipd (the photocurrent), bits (t0 to t5) and probe, which the bench raises
+    after the pulse to move the code one step up (down from 111111), so
+    that the offset can be given in steps of the final code.
     """
     time = np.asarray(time, dtype=float)
     if len(time) < 2 or np.any(np.diff(time) < 0):
@@ -315,7 +320,14 @@ def system_figures(time, signals):
     levels = [float(np.interp(middle, time, bit)) for bit in signals["bits"]]
     code = int(trim_code(levels, high / 2))
 
-    return {
+    probe, _ = logic_rise(time, signals["probe"], "probe", after=end)
+    probed = (probe + PROBE_SETTLE, float(time[-1]))
+    trim_step = (time_mean(time, signals["out"], *probed, "probed")
+                 - time_mean(time, signals["out"], *quiet, "pre-pulse"))
+    if code == 63:
+        trim_step = -trim_step
+
+    result = {
         "cal_time_us": (done - enable) * 1e6,
         "vos_mv": offset * 1e3,
         "vos_abs_mv": abs(offset) * 1e3,
@@ -323,4 +335,10 @@ def system_figures(time, signals):
         "idd_ua": supply * 1e6,
         "code": code,
         "trim": code - 32,
+        "step_mv": trim_step * 1e3,
     }
+    # A dead or reversed DAC has no step to count in, so the offset in steps is
+    # left out and a row that reads it fails as unmeasured.
+    if trim_step > 0:
+        result["vos_steps"] = abs(offset) / trim_step
+    return result

@@ -51,7 +51,7 @@ def tia_loop(folder):
 
 
 def system(folder):
-    names = ["time", "v(en)", "v(cal)", "v(done)", "v(out)", "v(vref)", *BIT_NAMES, SUPPLY, PHOTOCURRENT]
+    names = ["time", "v(en)", "v(cal)", "v(done)", "v(out)", "v(vref)", "v(probe)", *BIT_NAMES, SUPPLY, PHOTOCURRENT]
     plot = rawfile.read_plot(folder / "system.raw", *names)
     signals = {
         "en": plot.vector("v(en)"),
@@ -61,6 +61,7 @@ def system(folder):
         "supply": plot.vector(SUPPLY),
         "ipd": plot.vector(PHOTOCURRENT),
         "bits": [plot.vector(name) for name in BIT_NAMES],
+        "probe": plot.vector("v(probe)"),
     }
     return figures.system_figures(plot.vector("time"), signals)
 

@@ -534,24 +534,27 @@ def test_margin_failures():
 
 # whole circuit
 
-def system_signals(offset=0.4e-3, pulse=1e-6, supply=-100e-6, code=45):
+def system_signals(offset=0.4e-3, pulse=1e-6, supply=-100e-6, code=45, trim_step=0.8e-3):
     # denser steps at the edges, as a transient run takes them
     time = np.unique(np.concatenate((np.linspace(0, 700e-6, 141), np.linspace(499e-6, 502e-6, 301),
                                      np.linspace(599e-6, 602e-6, 301), np.linspace(9e-6, 11e-6, 21),
-                                     np.linspace(309e-6, 311e-6, 21))))
+                                     np.linspace(309e-6, 311e-6, 21), np.linspace(639e-6, 641e-6, 21))))
 
     def step(at, high=1.8):
         return np.interp(time, [0, at, at + 10e-9, 1], [0, 0, high, high])
 
     photocurrent = step(500e-6, pulse) - step(600e-6, pulse)
+    probe = step(640e-6)
+    direction = -1 if code == 63 else 1
     return time, {
         "en": step(10e-6),
         "done": step(310e-6),
         "vref": np.full_like(time, 0.9),
-        "out": 0.9 + offset + 200e3 * photocurrent,
+        "out": 0.9 + offset + 200e3 * photocurrent + direction * trim_step * probe / 1.8,
         "supply": np.full_like(time, supply),
         "ipd": photocurrent,
         "bits": [np.full_like(time, 1.8 * ((code >> bit) & 1)) for bit in range(6)],
+        "probe": probe,
     }
 
 
@@ -564,6 +567,28 @@ def test_system_figures_from_arrays():
     assert result["zt_pulse_kohm"] == pytest.approx(200, rel=1e-4)
     assert result["idd_ua"] == pytest.approx(100, rel=1e-9)
     assert (result["code"], result["trim"]) == (19, -13)
+    assert result["step_mv"] == pytest.approx(0.8, rel=1e-6)
+    assert result["vos_steps"] == pytest.approx(0.375, rel=1e-6)
+
+
+def test_offset_in_steps_of_the_final_code():
+    # the probe steps down from the top code, so its step still counts as positive
+    for code, trim_step in ((63, 0.5e-3), (0, 1.2e-3), (19, 0.9e-3)):
+        time, signals = system_signals(offset=0.3e-3, code=code, trim_step=trim_step)
+        result = figures.system_figures(time, signals)
+        assert result["step_mv"] == pytest.approx(trim_step * 1e3, rel=1e-6)
+        assert result["vos_steps"] == pytest.approx(0.3e-3 / trim_step, rel=1e-6)
+
+    time, signals = system_signals(trim_step=-0.8e-3)
+    result = figures.system_figures(time, signals)
+    assert result["step_mv"] == pytest.approx(-0.8, rel=1e-6)
+    assert "vos_steps" not in result
+    assert result["vos_abs_mv"] == pytest.approx(0.4, rel=1e-6)
+
+    time, signals = system_signals()
+    signals["probe"] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="probe never rises"):
+        figures.system_figures(time, signals)
 
 
 def test_done_rise_is_taken_after_enable():
@@ -620,6 +645,8 @@ def test_system_post_on_ngspice(ngspice_runs):
     assert values["zt_pulse_kohm"] == pytest.approx(200, rel=1e-3)
     assert values["idd_ua"] == pytest.approx(100, rel=1e-3)
     assert (values["code"], values["trim"]) == (45, 13)
+    assert values["step_mv"] == pytest.approx(0.8, rel=1e-3)
+    assert values["vos_steps"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_plot_system_writes_png(ngspice_runs, tmp_path):

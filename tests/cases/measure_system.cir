@@ -19,13 +19,15 @@ vt0 t0 0 pwl(0 0 220u 0 220.01u 1.8)
 * photocurrent drawn out of pd, read back through vsense
 ipd pd 0 pwl(0 0 500u 0 500.01u 1u 600u 1u 600.01u 0)
 vsense pd 0 dc 0
-bout drive 0 v = v(vref) + 0.4m - 200k * i(vsense)
+* the code steps up by one at 640 us, which moves out by 0.8 mV
+vprobe probe 0 pwl(0 0 640u 0 640.01u 1.8)
+bout drive 0 v = v(vref) + 0.4m - 200k * i(vsense) + 0.8m * v(probe) / 1.8
 rout drive out 1k
 cout out 0 1n
 
 .control
 set num_threads=1
-save v(en) v(cal) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current]
+save v(en) v(cal) v(done) v(out) v(vref) v(probe) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current]
 tran 0.5u 700u
 write system.raw
 .endc
