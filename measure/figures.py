@@ -342,3 +342,77 @@ def system_figures(time, signals):
     if trim_step > 0:
         result["vos_steps"] = abs(offset) / trim_step
     return result
+
+
+# standby and wake
+
+# out counts as settled after wake within this of its later quiet level
+WAKE_BAND = 1e-3
+
+
+def pulse_gain(time, out, current, quiet, lit):
+    """Transimpedance of a photocurrent pulse from the means before and during it."""
+    step = time_mean(time, out, *lit, "pulse") - time_mean(time, out, *quiet, "pre-pulse")
+    drive = time_mean(time, current, *lit, "pulse") - time_mean(time, current, *quiet, "pre-pulse")
+    return step / drive
+
+
+def standby_figures(time, signals):
+    """Standby current, wake time, offset and pulse gain before and after a standby.
+
+    The run calibrates, takes a first photocurrent pulse, goes into standby
+    when on falls, wakes when on rises, and takes a second pulse. signals
+    holds en, on, done, out, vref, supply (the branch current of vvdd) and
+    ipd (the photocurrent).
+    """
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("the time axis is not increasing")
+
+    enable, high = logic_rise(time, signals["en"], "en")
+    done, _ = logic_rise(time, signals["done"], "done", after=enable)
+    first_start, first_end = photocurrent_pulse(time, signals["ipd"], done)
+    sleep = first_crossing(time, signals["on"], high / 2, "falling", first_end)
+    if sleep is None:
+        raise MeasureError("on never falls after the first pulse, so there is no standby")
+    wake, _ = logic_rise(time, signals["on"], "on", after=sleep)
+    woken, _ = logic_rise(time, signals["done"], "done", after=wake)
+    second_start, second_end = photocurrent_pulse(time, signals["ipd"], woken)
+
+    before = (done + 20e-6, first_start - 5e-6)
+    after = (second_start - 25e-6, second_start - 5e-6)
+    standby = (sleep + 20e-6, wake - 5e-6)
+    residual = signals["out"] - signals["vref"]
+    offset_before = time_mean(time, residual, *before, "pre-pulse")
+    offset_after = time_mean(time, residual, *after, "after-wake")
+
+    # out must stay within the band from some moment after wake to the end
+    # of the after-wake window, whose mean is the settled level
+    settled = time_mean(time, signals["out"], *after, "after-wake")
+    span = (time > wake) & (time < after[1])
+    outside = np.nonzero(span & (np.abs(signals["out"] - settled) > WAKE_BAND))[0]
+    inside_from = float(time[outside[-1] + 1]) if len(outside) else wake
+    if inside_from > after[0]:
+        raise MeasureError("out has not settled within 1 mV by the after-wake window")
+
+    supply = -time_mean(time, signals["supply"], *standby, "standby")
+    first_gain = pulse_gain(time, signals["out"], signals["ipd"], before,
+                            (first_start + (first_end - first_start) / 2, first_end))
+    second_gain = pulse_gain(time, signals["out"], signals["ipd"], after,
+                             (second_start + (second_end - second_start) / 2, second_end))
+    if first_gain <= 0 or second_gain <= 0:
+        raise MeasureError("a pulse transimpedance comes out negative")
+
+    return {
+        "wake_time_us": (max(woken, inside_from) - wake) * 1e6,
+        "done_delay_us": (woken - wake) * 1e6,
+        "out_settle_us": (inside_from - wake) * 1e6,
+        "standby_ua": supply * 1e6,
+        "vos_before_mv": offset_before * 1e3,
+        "vos_after_mv": offset_after * 1e3,
+        "vos_after_abs_mv": abs(offset_after) * 1e3,
+        "wake_shift_mv": (offset_after - offset_before) * 1e3,
+        "zt_before_kohm": first_gain / 1e3,
+        "zt_after_kohm": second_gain / 1e3,
+        "zt_change_pct": abs(second_gain / first_gain - 1) * 100,
+    }

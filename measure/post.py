@@ -66,12 +66,28 @@ def system(folder):
     return figures.system_figures(plot.vector("time"), signals)
 
 
+def standby(folder):
+    names = ["time", "v(en)", "v(on)", "v(done)", "v(out)", "v(vref)", SUPPLY, PHOTOCURRENT]
+    plot = rawfile.read_plot(folder / "standby.raw", *names)
+    signals = {
+        "en": plot.vector("v(en)"),
+        "on": plot.vector("v(on)"),
+        "done": plot.vector("v(done)"),
+        "out": plot.vector("v(out)"),
+        "vref": plot.vector("v(vref)"),
+        "supply": plot.vector(SUPPLY),
+        "ipd": plot.vector(PHOTOCURRENT),
+    }
+    return figures.standby_figures(plot.vector("time"), signals)
+
+
 BENCHES = {
     "tia_ac": tia_ac,
     "core_ac": core_ac,
     "tia_noise": tia_noise,
     "tia_loop": tia_loop,
     "system": system,
+    "standby": standby,
 }
 
 

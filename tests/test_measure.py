@@ -675,7 +675,88 @@ def test_post_needs_a_run_folder(ngspice_runs):
 
 
 def test_post_fails_on_missing_files_and_unknown_bench(tmp_path):
-    for bench in ("tia_ac", "tia_noise", "tia_loop", "system"):
+    for bench in ("tia_ac", "tia_noise", "tia_loop", "system", "standby"):
         assert_fails(bench, tmp_path, "raw file not found")
     code, stdout, stderr = run_module("measure.post", "unknown_bench", "--dir", str(tmp_path))
     assert code != 0 and stdout == "" and len(stderr.splitlines()) == 1
+
+
+# standby and wake
+
+def standby_signals(settle_tau=3e-6, kick=5e-3, before=0.3e-3, after=0.5e-3, second_gain=201e3):
+    time = np.unique(np.concatenate((np.linspace(0, 700e-6, 1401), np.linspace(520e-6, 600e-6, 1601))))
+
+    def step(at, high=1.8):
+        return np.interp(time, [0, at, at + 10e-9, 1], [0, 0, high, high])
+
+    first = step(350e-6, 1e-6) - step(400e-6, 1e-6)
+    second = step(620e-6, 1e-6) - step(670e-6, 1e-6)
+    awake = time >= 520e-6
+    out = np.where(awake, 0.9 + after, 0.9 + before) + 200e3 * first + second_gain * second
+    out = out + np.where(awake, kick * np.exp(-(time - 520e-6) / settle_tau), 0)
+    on = step(20e-6) - step(420e-6) + step(520e-6)
+    supply = np.where((time > 420e-6) & (time < 520e-6), -0.5e-6, -100e-6)
+    return time, {
+        "en": step(10e-6),
+        "on": on,
+        "done": step(300e-6) - step(420e-6) + step(540e-6),
+        "out": out,
+        "vref": np.full_like(time, 0.9),
+        "supply": supply,
+        "ipd": first + second,
+    }
+
+
+def test_standby_figures_from_arrays():
+    time, signals = standby_signals()
+    result = figures.standby_figures(time, signals)
+    assert result["done_delay_us"] == pytest.approx(20, abs=0.01)
+    assert result["out_settle_us"] == pytest.approx(3 * math.log(5), abs=0.06)
+    assert result["wake_time_us"] == pytest.approx(20, abs=0.01)
+    assert result["standby_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert result["vos_before_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert result["vos_after_mv"] == pytest.approx(0.5, rel=1e-4)
+    assert result["wake_shift_mv"] == pytest.approx(0.2, rel=1e-3)
+    assert result["zt_before_kohm"] == pytest.approx(200, rel=1e-4)
+    assert result["zt_after_kohm"] == pytest.approx(201, rel=1e-4)
+    assert result["zt_change_pct"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_wake_time_is_the_later_of_done_and_settling():
+    # settling slower than done, then done slower than settling
+    tau = 20e-6
+    time, signals = standby_signals(settle_tau=tau)
+    result = figures.standby_figures(time, signals)
+    # the settled level is the mean of the after-wake window, 75 to 95 us after wake
+    tail = 5e-3 * tau / 20e-6 * (math.exp(-75e-6 / tau) - math.exp(-95e-6 / tau))
+    assert result["wake_time_us"] == pytest.approx(tau * 1e6 * math.log(5e-3 / (1e-3 + tail)), abs=0.06)
+    assert result["wake_time_us"] == pytest.approx(result["out_settle_us"])
+
+    time, signals = standby_signals(settle_tau=2e-6)
+    result = figures.standby_figures(time, signals)
+    assert result["out_settle_us"] == pytest.approx(2 * math.log(5), abs=0.06)
+    assert result["wake_time_us"] == pytest.approx(20, abs=0.01)
+
+    # a lower gain after wake counts as much as a higher one
+    time, signals = standby_signals(second_gain=199e3)
+    assert figures.standby_figures(time, signals)["zt_change_pct"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("never sleeps", "on never falls"),
+    ("never wakes", "on never rises"),
+    ("never settles", "not settled"),
+    ("no second pulse", "no photocurrent pulse"),
+])
+def test_standby_failures(change, message):
+    time, signals = standby_signals()
+    if change == "never sleeps":
+        signals["on"] = np.interp(time, [0, 20e-6, 20.01e-6, 1], [0, 0, 1.8, 1.8])
+    elif change == "never wakes":
+        signals["on"] = np.interp(time, [0, 20e-6, 20.01e-6, 420e-6, 420.01e-6, 1], [0, 0, 1.8, 1.8, 0, 0])
+    elif change == "never settles":
+        signals["out"] = signals["out"] + np.where(time > 520e-6, 3e-3 * np.sin(time * 2e6), 0)
+    elif change == "no second pulse":
+        signals["ipd"] = np.where(time > 500e-6, 0, signals["ipd"])
+    with pytest.raises(MeasureError, match=message):
+        figures.standby_figures(time, signals)
