@@ -3,6 +3,10 @@ kurtrim trim_ends: the whole circuit trims a planted input offset near the ends 
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/search.sp
 
+* standby and the step probe of the search, both held low
+vsleep sleep 0 0
+vprobe probe 0 0
+
 * The planted offset sits in series with the gate of the inp device, which is
 * the same as a threshold shift of that device. kurtrim's own netlist ties inp
 * to vref, so the blocks are placed here as kurtrim places them.
@@ -10,7 +14,7 @@ kurtrim trim_ends: the whole circuit trims a planted input offset near the ends 
 vplant vref_planted vref {plant}
 
 cpd pd 0 20p
-ipd pd 0 pwl(0 0 700u 0 701u 1u 800u 1u 801u 0)
+ipd pd 0 pwl(0 0 1000u 0 1001u 1u 1100u 1u 1101u 0)
 cload out 0 10p
 
 xbias vdd 0 ibias en vbp vbdac kt_bias
@@ -20,7 +24,7 @@ xswitches vdd 0 cal az pd inn vref fb out cmp kt_switches
 .control
 set num_threads=1
 save v(en) v(cal) v(az) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
-tran 100n 820u
+tran 100n 1120u
 write system.raw v(en) v(cal) v(az) v(done) v(out) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvdd) @ipd[current] v(cmp)
 .endc
 .end

@@ -19,19 +19,42 @@ sys.path.insert(0, str(ROOT))
 from measure import rawfile  # noqa: E402
 
 DECK = ROOT / "tests" / "cases" / "sar_cosim.cir"
+RTL = ROOT / "rtl" / "kurtrim_sar.sv"
 LIBRARY = Path("build") / "cosim" / "kurtrim_sar_cosim.so"
+
+
+def design_parameters():
+    found = dict(re.findall(r"parameter int (\w+) = (\d+)", RTL.read_text()))
+    assert {"SETTLE", "DECIDE", "WAKE"} <= set(found), f"parameters of kurtrim_sar: {found}"
+    return {name: int(value) for name, value in found.items()}
+
+
+PARAMETERS = design_parameters()
+SETTLE = PARAMETERS["SETTLE"]
+DECIDE = PARAMETERS["DECIDE"]
+WAKE = PARAMETERS["WAKE"]
 
 CLOCK_PERIOD = 10e-6
 STEP_MV = 1.0
-SEARCH_CLOCKS = 53
+BITS = 6
+CAL_RISE_CLOCKS = 2
 DONE_DELAY_CLOCKS = 2
 VDD = 1.8
 SYNC_CLOCKS = 2
-AZ_LEAD_CLOCKS = 2
+FLOAT_CLOCKS = 4
 
-# az per clock from the rise of cal: SETTLE less its last two clocks, then the
-# first two clocks of each of the six bit windows
-AZ_SCHEDULE = [1] * 14 + [0] * 2 + ([1] * 2 + [0] * 4) * 6
+# cal falls CAL_RISE_CLOCKS + SEARCH_CLOCKS rising edges after en, and the
+# first rising edge after en comes at 25 us
+SEARCH_CLOCKS = SETTLE + BITS * DECIDE
+FIRST_EDGE = 25e-6
+DONE_TIME = FIRST_EDGE + (CAL_RISE_CLOCKS + SEARCH_CLOCKS + DONE_DELAY_CLOCKS - 1) * CLOCK_PERIOD
+HOLD_FROM = DONE_TIME + 25e-6
+STOP = HOLD_FROM + 100e-6
+
+# az per clock from the rise of cal: every window but its last FLOAT_CLOCKS,
+# the first window holding SETTLE as well
+AZ_SCHEDULE = ([1] * (SETTLE + DECIDE - FLOAT_CLOCKS) + [0] * FLOAT_CLOCKS
+               + ([1] * (DECIDE - FLOAT_CLOCKS) + [0] * FLOAT_CLOCKS) * (BITS - 1))
 
 RESULT_NAMES = (
     "ten_rise",
@@ -64,20 +87,29 @@ def run(command, cwd):
     return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
 
 
-def run_deck(offset_mv, tmp_path):
+def replace_line(text, pattern, line):
+    """Puts line in place of the one deck line that matches pattern."""
+    regex = re.compile(f"^{pattern}$", re.MULTILINE)
+    assert len(regex.findall(text)) == 1, f"no single line {pattern!r} in the deck"
+    return regex.sub(lambda match: match.expand(line), text)
+
+
+def run_deck(offset_mv, tmp_path, sleep="0", probe="0", stop=STOP):
+    """Runs the deck. sleep and probe are the sources' values, stop the end of the run."""
     ngspice = require_tool("ngspice")
     assert (ROOT / LIBRARY).is_file(), (
         f"{LIBRARY} is missing, run 'make cosim' in the project root first"
     )
 
     text = DECK.read_text()
-    param = re.compile(r"^\.param offset_mv = \S+$", re.MULTILINE)
-    assert len(param.findall(text)) == 1, "offset_mv .param line not found in the deck"
-    text = param.sub(f".param offset_mv = {offset_mv}", text)
-    write = re.compile(r"^write sar_cosim\.raw ", re.MULTILINE)
-    assert len(write.findall(text)) == 1, "write line not found in the deck"
+    text = replace_line(text, r"\.param offset_mv = \S+", f".param offset_mv = {offset_mv}")
+    text = replace_line(text, r"vsleep sleep_a 0 .*", f"vsleep sleep_a 0 {sleep}")
+    text = replace_line(text, r"vprobe probe_a 0 .*", f"vprobe probe_a 0 {probe}")
+    text = replace_line(text, r"set stop = \S+", f"set stop = {stop * 1e6:.3f}u")
+    text = replace_line(text, r"set hold = \S+", f"set hold = {(stop - 100e-6) * 1e6:.3f}u")
+    text = replace_line(text, r"set final = \S+", f"set final = {(stop - 1e-6) * 1e6:.3f}u")
     waveforms = tmp_path / "sar_cosim.raw"
-    text = write.sub(f"write {waveforms} ", text)
+    text = replace_line(text, r"write sar_cosim\.raw (.*)", f"write {waveforms} \\1")
     deck = tmp_path / f"sar_cosim_{offset_mv:+.1f}.cir"
     deck.write_text(text)
 
@@ -110,20 +142,19 @@ def rising_edges(time, signal, threshold):
 
 
 def clock_states(waveforms):
-    """Levels of cal, az and the code 1 us after every rising clock edge."""
-    names = ("v(clk_a)", "v(cal_a)", "v(az_a)", "v(code)")
+    """Levels of cal, az, on, done and the code 1 us after every rising clock edge."""
+    names = ("v(clk_a)", "v(cal_a)", "v(az_a)", "v(on_a)", "v(done_a)", "v(code)")
     plot = rawfile.read_plot(waveforms, "time", *names)
     time = plot.vector("time")
-    clock, cal, az, code = (plot.vector(name) for name in names)
+    clock, cal, az, on, done, code = (plot.vector(name) for name in names)
 
     edges = rising_edges(time, clock, VDD / 2)
     assert len(edges) > SEARCH_CLOCKS + 10, f"only {len(edges)} clock edges"
     after = edges + 0.1 * CLOCK_PERIOD
-    states = {
-        "cal": np.interp(after, time, cal) > VDD / 2,
-        "az": np.interp(after, time, az) > VDD / 2,
-        "code": np.rint(np.interp(after, time, code)).astype(int),
-    }
+    states = {name: np.interp(after, time, signal) > VDD / 2
+              for name, signal in (("cal", cal), ("az", az), ("on", on), ("done", done))}
+    states["code"] = np.rint(np.interp(after, time, code)).astype(int)
+    states["edges"] = edges
     az_without_cal = (az > VDD / 2) & (cal < VDD / 2)
     return states, az_without_cal
 
@@ -144,7 +175,7 @@ def test_cosim_search(offset_mv, tmp_path):
         assert abs(result["trimmed_final"]) <= 0.5e-3 * STEP_MV + 1e-9
 
     cal_clocks = (result["tcal_fall"] - result["ten_rise"]) / CLOCK_PERIOD
-    assert abs(cal_clocks - SEARCH_CLOCKS) <= 1, f"cal fell {cal_clocks:.2f} clocks after en"
+    assert abs(cal_clocks - (CAL_RISE_CLOCKS + SEARCH_CLOCKS)) <= 1, f"cal fell {cal_clocks:.2f} clocks after en"
     assert result["tcal_rise"] < result["tcal_fall"]
 
     done_clocks = (result["tdone_rise"] - result["tcal_fall"]) / CLOCK_PERIOD
@@ -166,17 +197,71 @@ def test_cosim_auto_zero(offset_mv, tmp_path):
     assert not az[first + len(AZ_SCHEDULE):].any(), "az rose after the search"
 
     # A decision edge sets the next trial bit, or ends cal on the last bit.
-    # Its cmp was sampled SYNC_CLOCKS earlier, and az must have fallen
-    # AZ_LEAD_CLOCKS before that sample, after at most four clocks of float.
+    # az falls FLOAT_CLOCKS before it, and its cmp was sampled SYNC_CLOCKS
+    # before it, at least DECIDE - 2 clocks after the code last changed.
     decisions = [
         edge for edge in range(first + 1, len(cal))
         if cal[edge - 1] and (not cal[edge] or code[edge] != code[edge - 1])
     ]
-    assert len(decisions) == 6, f"decision edges {decisions}"
-    low_clocks = SYNC_CLOCKS + AZ_LEAD_CLOCKS
+    assert len(decisions) == BITS, f"decision edges {decisions}"
     for edge in decisions:
-        assert not az[edge - low_clocks:edge].any(), (
-            f"az high within {low_clocks} clocks of the decision at clock {edge - first}")
-        assert az[edge - low_clocks - 1], (
-            f"x floats longer than {low_clocks} clocks before the decision at clock {edge - first}")
+        assert not az[edge - FLOAT_CLOCKS:edge].any(), (
+            f"az high within {FLOAT_CLOCKS} clocks of the decision at clock {edge - first}")
+        assert az[edge - FLOAT_CLOCKS - 1], (
+            f"x floats longer than {FLOAT_CLOCKS} clocks before the decision at clock {edge - first}")
+        window = code[edge - DECIDE:edge]
+        assert (window == window[0]).all(), (
+            f"code moved within {DECIDE - SYNC_CLOCKS} clocks of the sample for clock {edge - first}")
 
+
+
+def pulse(start, length):
+    return f"PWL(0 0 {start * 1e6:.3f}u 0 {start * 1e6 + 0.01:.3f}u {VDD} " \
+           f"{(start + length) * 1e6:.3f}u {VDD} {(start + length) * 1e6 + 0.01:.3f}u 0)"
+
+
+@pytest.mark.parametrize("offset_mv", (7.2, -31.3))
+def test_cosim_standby(offset_mv, tmp_path):
+    # sleep for 100 us from a third of a period after an edge, 30 us after done
+    start = DONE_TIME + 30e-6 + CLOCK_PERIOD / 3
+    _, waveforms = run_deck(offset_mv, tmp_path, sleep=pulse(start, 100e-6), stop=start + 250e-6)
+    states, az_without_cal = clock_states(waveforms)
+    on, done, cal, az, code = (states[name] for name in ("on", "done", "cal", "az", "code"))
+    edges = states["edges"]
+    expected = ideal_code(offset_mv)
+
+    assert not az_without_cal.any(), "az is high while cal is low"
+    ended = int(np.flatnonzero(cal)[-1]) + 1
+    assert done[ended + DONE_DELAY_CLOCKS] and not done[ended + DONE_DELAY_CLOCKS - 1]
+    assert (code[ended:] == expected).all(), f"code after the search {code[ended:]}"
+    assert not (cal[ended:] | az[ended:]).any(), "cal or az high after the search"
+
+    # on and done fall on the same edge, which reads the sleep level through two flops
+    asleep = ~on[ended:]
+    fall = ended + int(np.argmax(asleep))
+    assert asleep.any(), "on never fell"
+    assert done[fall - 1] and not done[fall], "done did not fall with on"
+    assert edges[fall - SYNC_CLOCKS - 1] < start < edges[fall - SYNC_CLOCKS], "on fell late or early"
+
+    rise = fall + int(np.argmax(on[fall:]))
+    assert rise > fall, "on never rose again"
+    assert edges[rise - SYNC_CLOCKS - 1] < start + 100e-6 < edges[rise - SYNC_CLOCKS], "on rose late or early"
+    assert not done[fall:rise + WAKE].any(), "done high in standby or early in the wake"
+    assert done[rise + WAKE:].all(), f"done not high {WAKE} clocks after on rose"
+
+
+@pytest.mark.parametrize("offset_mv, final", ((7.2, 25), (-31.3, 63)))
+def test_cosim_probe(offset_mv, final, tmp_path):
+    start = DONE_TIME + 30e-6 + CLOCK_PERIOD / 3
+    _, waveforms = run_deck(offset_mv, tmp_path, probe=pulse(start, 50e-6), stop=start + 150e-6)
+    states, _ = clock_states(waveforms)
+    edges, code = states["edges"], states["code"]
+    assert ideal_code(offset_mv) == final
+
+    probing = (edges > start + 1e-6) & (edges < start + 49e-6)
+    after = edges > start + 51e-6
+    stepped = final + 1 if final < 63 else final - 1
+    assert probing.sum() >= 4 and after.sum() >= 4
+    assert (code[probing] == stepped).all(), f"code {code[probing]} while probing, expected {stepped}"
+    assert (code[after] == final).all(), f"code {code[after]} after the probe"
+    assert (states["on"][probing] & states["done"][probing]).all(), "the probe disturbed on or done"

@@ -5,9 +5,11 @@ kurtrim_sar trim search in d_cosim against an ideal comparator
 .param step_mv = 1
 .param vdd = 1.8
 
-* Clock and enable
+* Clock, enable, standby and the step probe
 vclk clk_a 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
 ven en_a 0 PWL(0 0 20u 0 20.01u {vdd})
+vsleep sleep_a 0 0
+vprobe probe_a 0 0
 
 * Ideal trim loop
 * Every set bit of t raises the trimmed offset. The slicer sees it half a step
@@ -19,13 +21,13 @@ bres res 0 V = v(trimmed) - 0.5m * {step_mv}
 * Bridges
 * Digital and analog nodes need different names. With a shared name the
 * bridge outputs came out at half the supply.
-ain_bridge [clk_a en_a] [clk en] logic_in
+ain_bridge [clk_a en_a sleep_a probe_a] [clk en sleep probe] logic_in
 acmp [res] [cmp_settled] slicer
 .model logic_in adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
 .model slicer adc_bridge(in_low = 0 in_high = 0)
 
-aout_bridge [t5 t4 t3 t2 t1 t0 cal az done]
-+ [t5_a t4_a t3_a t2_a t1_a t0_a cal_a az_a done_a] logic_out
+aout_bridge [t5 t4 t3 t2 t1 t0 cal az on done]
++ [t5_a t4_a t3_a t2_a t1_a t0_a cal_a az_a on_a done_a] logic_out
 .model logic_out dac_bridge(out_low = 0 out_high = {vdd})
 
 * Slicer not yet settled
@@ -39,13 +41,21 @@ aunsettled [cmp_settled az_hold] cmp unsettled
 * Search logic
 * Vector bits are listed MSB first, and the library path is taken relative to
 * the working directory, which must be the project root.
-asar [cmp en clk] [az done cal t5 t4 t3 t2 t1 t0] search
+asar [probe sleep cmp en clk] [on az done cal t5 t4 t3 t2 t1 t0] search
 .model search d_cosim(simulation = "build/cosim/kurtrim_sar_cosim.so")
 
 .control
 set num_threads = 1
 set rndseed = 1
-tran 100n 700u
+
+* End of the run, start of the window where the code must hold, and the time
+* of the final code, all after done. The test moves them with the search's
+* parameters. The final code is read just before the end, because a FIND at
+* the last time point can fall out of the run by rounding.
+set stop = 1000u
+set hold = 900u
+set final = 999u
+tran 100n $stop
 
 * The reset window starts at the first clock edge. Before it the two-state
 * model has seen no falling edge on en and still reads code 0.
@@ -55,10 +65,10 @@ meas tran tcal_fall WHEN v(cal_a) = 0.9 FALL = 1
 meas tran tdone_rise WHEN v(done_a) = 0.9 RISE = 1
 meas tran code_reset_min MIN v(code) FROM = 6u TO = 20u
 meas tran code_reset_max MAX v(code) FROM = 6u TO = 20u
-meas tran code_hold_min MIN v(code) FROM = 600u TO = 700u
-meas tran code_hold_max MAX v(code) FROM = 600u TO = 700u
-meas tran code_final FIND v(code) AT = 700u
-meas tran trimmed_final FIND v(trimmed) AT = 700u
+meas tran code_hold_min MIN v(code) FROM = $hold TO = $stop
+meas tran code_hold_max MAX v(code) FROM = $hold TO = $stop
+meas tran code_final FIND v(code) AT = $final
+meas tran trimmed_final FIND v(trimmed) AT = $final
 
 echo "ten_rise = $&ten_rise"
 echo "tcal_rise = $&tcal_rise"
@@ -71,8 +81,8 @@ echo "code_hold_max = $&code_hold_max"
 echo "code_final = $&code_final"
 echo "trimmed_final = $&trimmed_final"
 
-* waveforms for the az checks, written where the test says
-write sar_cosim.raw v(clk_a) v(cal_a) v(az_a) v(code)
+* waveforms for the clock-by-clock checks, written where the test says
+write sar_cosim.raw v(clk_a) v(cal_a) v(az_a) v(on_a) v(done_a) v(code)
 .endc
 
 .end
