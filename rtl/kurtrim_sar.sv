@@ -11,7 +11,7 @@
 
 module kurtrim_sar #(
   parameter int SETTLE = 16,
-  parameter int DECIDE = 11,
+  parameter int DECIDE = 9,
   parameter int WAKE = 2
 ) (
   input  logic       clk,
