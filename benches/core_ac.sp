@@ -11,7 +11,7 @@ ipd pd 0 dc 0 ac 1
 cload out 0 10p
 
 xbias vdd 0 ibias en vbp vbdac kt_bias
-xdut vdd 0 vref pd vbp vbdac t0 t1 t2 t3 t4 t5 cal out pd kt_core
+xdut vdd 0 vref pd vbp vbdac t0 t1 t2 t3 t4 t5 cal en out pd kt_core
 
 .control
 set num_threads=1

@@ -11,13 +11,13 @@ vcal_high cal 0 {vdd}
 xbias vdd 0 ibias en vbp vbdac kt_bias
 * The core is placed from its leaf schematics, because the headroom is read
 * from each device's own operating point and the extracted core renames them.
-.subckt core_schematic vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb
+.subckt core_schematic vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal on out fb
 xstage1 vdd vss inp inn vbp a b kt_stage1
 xstage2 vdd vss a b vbp out kt_stage2
-xtrimdac vdd vss vbdac t0 t1 t2 t3 t4 t5 cal a b kt_trimdac
+xtrimdac vdd vss vbdac t0 t1 t2 t3 t4 t5 cal on a b kt_trimdac
 xfeedback out fb vss kt_feedback
 .ends core_schematic
-xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb core_schematic
+xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal en out fb core_schematic
 cload out 0 10p
 vinn inn 0 0.5
 

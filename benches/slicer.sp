@@ -18,14 +18,14 @@ rt0 t0 0 1k
 * The core runs open loop with an offset planted at its input, so out is held
 * by stage 2 itself, with its own output impedance.
 xbias vdd 0 ibias en vbp vbdac kt_bias
-xcore vdd 0 inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb kt_core
+xcore vdd 0 inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal en out fb kt_core
 vplant inp vref dc 0
 cload out 0 10p
 cpd pd 0 20p
 
 * The switches have a supply of their own, so vslicer carries the slicer's current.
 vslicer vdd_switches 0 {vdd}
-xswitches vdd_switches 0 cal az pd inn vref fb out cmp kt_switches
+xswitches vdd_switches 0 cal en az pd inn vref fb out cmp kt_switches
 ccmp_load cmp 0 5f
 
 * az as the logic drives it: auto-zero, then a float of 40 us up to the

@@ -9,8 +9,8 @@ cload out 0 10p
 
 * kurtrim opened at fb: fbc is kt_core's side, fbs the switch side
 xbias vdd 0 ibias en vbp vbdac kt_bias
-xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fbc kt_core
-xswitches vdd 0 cal az pd inn vref fbs out cmp kt_switches
+xcore vdd 0 vref inn vbp vbdac t0 t1 t2 t3 t4 t5 cal en out fbc kt_core
+xswitches vdd 0 cal en az pd inn vref fbs out cmp kt_switches
 
 .param probe_v=1 probe_i=0
 vprobe fbc fbs dc 0 ac {probe_v}

@@ -14,8 +14,8 @@ ipd pd 0 pwl(0 0 700u 0 701u 1u 800u 1u 801u 0)
 cload out 0 10p
 
 xbias vdd 0 ibias en vbp vbdac kt_bias
-xcore vdd 0 vref_planted inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb kt_core
-xswitches vdd 0 cal az pd inn vref fb out cmp kt_switches
+xcore vdd 0 vref_planted inn vbp vbdac t0 t1 t2 t3 t4 t5 cal en out fb kt_core
+xswitches vdd 0 cal en az pd inn vref fb out cmp kt_switches
 
 .control
 set num_threads=1

@@ -62,8 +62,8 @@ set margin 0.5
 set spine_pitch 1.0
 set gap 2.0
 set block_gap 6.0
-set globals {vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb a b}
-set ports {vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb}
+set globals {vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal on out fb a b}
+set ports {vdd vss inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal on out fb}
 
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
@@ -572,18 +572,36 @@ for {set r 0} {$r < $rows} {incr r} {
 set switch [generate $nfet w $switch_w l $switch_l botc 0 viagl 100]
 set items {}
 for {set bit 0} {$bit < $bits} {incr bit} {
-    lappend items [list mos $switch t$bit [list a unit$bit] vss]
-    lappend items [list mos $switch t${bit}_b [list b unit$bit] vss]
+    lappend items [list mos $switch steer_a$bit [list a unit$bit] vss]
+    lappend items [list mos $switch steer_b$bit [list b unit$bit] vss]
 }
-lappend items [list mos $switch cal {b unit_half} vss]
-lappend items [list mos $switch cal_b {vss unit_half} vss]
+lappend items [list mos $switch half_b {b unit_half} vss]
+lappend items [list mos $switch half_dump {vss unit_half} vss]
 
 set up [generate $pfet w $inverter_pw l $inverter_l botc 0 viagl 100]
 set down [generate $nfet w $inverter_nw l $inverter_l botc 0 viagl 100]
-foreach input {t0 t1 t2 t3 t4 t5 cal} {
+foreach input {t0 t1 t2 t3 t4 t5 cal on} {
     lappend items [list mos $up $input [list vdd ${input}_b] vdd]
     lappend items [list mos $down $input [list vss ${input}_b] vss]
 }
+row $items
+
+# steering gates: t and on for a, not t and on for b, each a NOR of the inverted inputs
+proc nor {first second output} {
+    global up down
+    return [list \
+        [list mos $up $first [list vdd ${output}_mid] vdd] \
+        [list mos $up $second [list ${output}_mid $output] vdd] \
+        [list mos $down $first [list vss $output] vss] \
+        [list mos $down $second [list vss $output] vss]]
+}
+set items {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend items {*}[nor t${bit}_b on_b steer_a$bit]
+    lappend items {*}[nor t$bit on_b steer_b$bit]
+}
+lappend items {*}[nor cal_b on_b half_b]
+lappend items {*}[nor cal on_b half_dump]
 row $items
 finish_block
 

@@ -161,7 +161,7 @@ def loaded_core(corner, core, inputs=("vref", "inn")):
         f".include {ROOT / 'benches' / 'fixture.sp'}",
         "ven en 0 {vdd}",
         "xbias vdd 0 ibias en vbp vbdac kt_bias",
-        f"xcore vdd 0 {inputs[0]} {inputs[1]} vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb {core}",
+        f"xcore vdd 0 {inputs[0]} {inputs[1]} vbp vbdac t0 t1 t2 t3 t4 t5 cal en out fb {core}",
         *code_sources(0b100000, False, corner.vdd),
         "cload out 0 10p",
         "cpd fb 0 20p",

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {kt_bias: bench current mirrored to the PMOS gates} -40 -420 0 0 0.4 0.4 {}
-T {en low parks every mirror gate at its rail} -40 -380 0 0 0.25 0.25 {}
+T {on low parks every mirror gate at its rail, except vbdac, which is held on the filter} -40 -380 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=ibias}
-C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=en}
+C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=on}
 C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vbdac}
 T {reference diode, 4 units of 2.5 uA} 0 -120 0 0 0.2 0.2 {}
@@ -83,33 +83,28 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l75 lab=vbdac_ref}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l76 lab=vbdac_1}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l77 lab=vbdac_ref}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l78 lab=vdd}
-T {enable: en_b drives the parking switches} 0 200 0 0 0.25 0.25 {}
+T {on_b drives the parking switches} 0 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP2 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l45 lab=en}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l45 lab=on}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l46 lab=vdd}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l47 lab=en_b}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l47 lab=on_b}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l48 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN9 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l49 lab=en}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l50 lab=en_b}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l49 lab=on}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l50 lab=on_b}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
 T {takes the bench current while off} 200 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MN10 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l53 lab=en_b}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l53 lab=on_b}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l54 lab=ibias}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP3 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l57 lab=en}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l57 lab=on}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l59 lab=vbp}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MP4 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l61 lab=en}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l62 lab=vdd}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l63 lab=vbdac}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l64 lab=vdd}
 T {estimated wire loads, removed once drawn} 800 250 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 350 0 0 {name=Cwire_vbp value=40f}
 C {devices/lab_pin.sym} 800 320 0 0 {name=l65 lab=vbp}
@@ -121,9 +116,9 @@ C {devices/capa.sym} 1000 350 0 0 {name=Cwire_ibias value=20f}
 C {devices/lab_pin.sym} 1000 320 0 0 {name=l69 lab=ibias}
 C {devices/lab_pin.sym} 1000 380 0 0 {name=l70 lab=vss}
 T {vbdac filter: 370 kOhm into the 90 pF of the DAC unit gates, a corner near 5 kHz. Away from code 100000 the} 800 -620 0 0 0.2 0.2 {}
-T {reference noise reaches a and b unbalanced, so it is filtered. The 33 us time constant has settled by the first decision, 200 us after en} 800 -600 0 0 0.2 0.2 {}
+T {reference noise reaches a and b unbalanced, so it is filtered} 800 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=RFILT0 W=0.69 L=195 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 -430 0 0 {name=lf0 lab=vbdac_ref}
+C {devices/lab_pin.sym} 1000 -430 0 0 {name=lf0 lab=vbdac_hold}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=lf1 lab=vbdac_f0}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=lf2 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 -400 0 0 {name=RFILT1 W=0.69 L=195 model=res_high_po spiceprefix=X mult=1}
@@ -138,3 +133,46 @@ C {sky130_fd_pr/res_high_po.sym} 1300 -400 0 0 {name=RFILT3 W=0.69 L=195 model=r
 C {devices/lab_pin.sym} 1300 -430 0 0 {name=lf9 lab=vbdac_f2}
 C {devices/lab_pin.sym} 1300 -370 0 0 {name=lf10 lab=vbdac}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=lf11 lab=vss}
+T {hold switch: vbdac sits at 0.3 to 0.8 V, where an NMOS passes. In standby the reference side floats up} 800 -800 0 0 0.2 0.2 {}
+T {towards vdd, so the held side is the source with the gate 0.3 V or more below it, and only its junction leaks} 800 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -700 0 0 {name=MNH L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -700 0 0 {name=lh0 lab=hold}
+C {devices/lab_pin.sym} 1020 -730 0 0 {name=lh1 lab=vbdac_ref}
+C {devices/lab_pin.sym} 1020 -670 0 0 {name=lh2 lab=vbdac_hold}
+C {devices/lab_pin.sym} 1020 -700 0 0 {name=lh3 lab=vss}
+T {hold opens a few ns after on falls, and closes once the reference is back: a copy of the vbp branch charges wake} 0 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPD L=20 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 600 0 0 {name=ld0 lab=vbp}
+C {devices/lab_pin.sym} 20 570 0 0 {name=ld1 lab=vdd}
+C {devices/lab_pin.sym} 20 630 0 0 {name=ld2 lab=wake}
+C {devices/lab_pin.sym} 20 600 0 0 {name=ld3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MND L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 700 0 0 {name=ld4 lab=on_b}
+C {devices/lab_pin.sym} 20 670 0 0 {name=ld5 lab=wake}
+C {devices/lab_pin.sym} 20 730 0 0 {name=ld6 lab=vss}
+C {devices/lab_pin.sym} 20 700 0 0 {name=ld7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=MCD L=16 W=20 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 700 0 0 {name=ld8 lab=wake}
+C {devices/lab_pin.sym} 120 670 0 0 {name=ld9 lab=vss}
+C {devices/lab_pin.sym} 120 730 0 0 {name=ld10 lab=vss}
+C {devices/lab_pin.sym} 120 700 0 0 {name=ld11 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPW0 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 600 0 0 {name=ld12 lab=wake}
+C {devices/lab_pin.sym} 220 570 0 0 {name=ld13 lab=vdd}
+C {devices/lab_pin.sym} 220 630 0 0 {name=ld14 lab=wake_b}
+C {devices/lab_pin.sym} 220 600 0 0 {name=ld15 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MNW0 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 700 0 0 {name=ld16 lab=wake}
+C {devices/lab_pin.sym} 220 670 0 0 {name=ld17 lab=wake_b}
+C {devices/lab_pin.sym} 220 730 0 0 {name=ld18 lab=vss}
+C {devices/lab_pin.sym} 220 700 0 0 {name=ld19 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPW1 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 600 0 0 {name=ld20 lab=wake_b}
+C {devices/lab_pin.sym} 320 570 0 0 {name=ld21 lab=vdd}
+C {devices/lab_pin.sym} 320 630 0 0 {name=ld22 lab=hold}
+C {devices/lab_pin.sym} 320 600 0 0 {name=ld23 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MNW1 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 700 0 0 {name=ld24 lab=wake_b}
+C {devices/lab_pin.sym} 320 670 0 0 {name=ld25 lab=hold}
+C {devices/lab_pin.sym} 320 730 0 0 {name=ld26 lab=vss}
+C {devices/lab_pin.sym} 320 700 0 0 {name=ld27 lab=vss}

@@ -8,13 +8,14 @@ T {kt_switches: mode switches and the auto-zeroed slicer} -40 -420 0 0 0.4 0.4 {
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=cal}
-C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=az}
-C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=pd}
-C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=inn}
-C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=vref}
-C {devices/iopin.sym} -300 -20 0 0 {name=p8 lab=fb}
-C {devices/iopin.sym} -300 20 0 0 {name=p9 lab=out}
-C {devices/iopin.sym} -300 60 0 0 {name=p10 lab=cmp}
+C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=on}
+C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=az}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=pd}
+C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=inn}
+C {devices/iopin.sym} -300 -20 0 0 {name=p8 lab=vref}
+C {devices/iopin.sym} -300 20 0 0 {name=p9 lab=fb}
+C {devices/iopin.sym} -300 60 0 0 {name=p10 lab=out}
+C {devices/iopin.sym} -300 100 0 0 {name=p11 lab=cmp}
 T {local inverter} 0 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPI L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=gMPI lab=cal}
@@ -26,14 +27,15 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=gMNI lab=cal}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=dMNI lab=cal_b}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=sMNI lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=bMNI lab=vss}
-T {S_pd and S_fb carry the signal: 2 um keeps Ron near 200 Ohm at 0.5 V} 200 -320 0 0 0.2 0.2 {}
+T {S_pd and S_fb carry the signal: 2 um gives about 750 Ohm at 0.5 V (1.2 kOhm at slow_cold)} 200 -340 0 0 0.2 0.2 {}
+T {S_fb follows cal alone, so it stays on in standby} 200 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNSPD L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=gMNSPD lab=cal_b}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=gMNSPD lab=pd_on}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=dMNSPD lab=pd}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=sMNSPD lab=inn}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=bMNSPD lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MPSPD L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -200 0 0 {name=gMPSPD lab=cal}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=gMPSPD lab=pd_on_b}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=sMPSPD lab=inn}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=dMPSPD lab=pd}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=bMPSPD lab=vdd}
@@ -47,24 +49,25 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=gMPSFB lab=cal}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=sMPSFB lab=inn}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=dMPSFB lab=fb}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=bMPSFB lab=vdd}
-T {S_park and S_short: minimum size for charge and leakage} 200 -20 0 0 0.2 0.2 {}
+T {S_park and S_short: minimum size for charge and leakage. Both are on in standby with S_fb, so pd, inn and fb sit} 200 -40 0 0 0.2 0.2 {}
+T {at vref and Rf holds out there too: the loop wakes from its own operating point} 200 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNSPK L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 100 0 0 {name=gMNSPK lab=cal}
+C {devices/lab_pin.sym} 180 100 0 0 {name=gMNSPK lab=pd_on_b}
 C {devices/lab_pin.sym} 220 70 0 0 {name=dMNSPK lab=pd}
 C {devices/lab_pin.sym} 220 130 0 0 {name=sMNSPK lab=vref}
 C {devices/lab_pin.sym} 220 100 0 0 {name=bMNSPK lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPSPK L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 100 0 0 {name=gMPSPK lab=cal_b}
+C {devices/lab_pin.sym} 280 100 0 0 {name=gMPSPK lab=pd_on}
 C {devices/lab_pin.sym} 320 70 0 0 {name=sMPSPK lab=vref}
 C {devices/lab_pin.sym} 320 130 0 0 {name=dMPSPK lab=pd}
 C {devices/lab_pin.sym} 320 100 0 0 {name=bMPSPK lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNSSH L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 100 0 0 {name=gMNSSH lab=cal}
+C {devices/lab_pin.sym} 380 100 0 0 {name=gMNSSH lab=pd_on_b}
 C {devices/lab_pin.sym} 420 70 0 0 {name=dMNSSH lab=inn}
 C {devices/lab_pin.sym} 420 130 0 0 {name=sMNSSH lab=vref}
 C {devices/lab_pin.sym} 420 100 0 0 {name=bMNSSH lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=MPSSH L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 100 0 0 {name=gMPSSH lab=cal_b}
+C {devices/lab_pin.sym} 480 100 0 0 {name=gMPSSH lab=pd_on}
 C {devices/lab_pin.sym} 520 70 0 0 {name=sMPSSH lab=vref}
 C {devices/lab_pin.sym} 520 130 0 0 {name=dMPSSH lab=inn}
 C {devices/lab_pin.sym} 520 100 0 0 {name=bMPSSH lab=vdd}
@@ -256,3 +259,44 @@ C {devices/lab_pin.sym} 1200 330 0 0 {name=l8 lab=vss}
 C {devices/capa.sym} 1300 300 0 0 {name=Cwire_cal_b value=10f}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l9 lab=cal_b}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l10 lab=vss}
+T {pd_on = on and not cal: S_pd closes only in amplify, S_park and S_short close in calibration and in standby} 0 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPON L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 700 0 0 {name=gMPON lab=on}
+C {devices/lab_pin.sym} 20 670 0 0 {name=sMPON lab=vdd}
+C {devices/lab_pin.sym} 20 730 0 0 {name=dMPON lab=on_b}
+C {devices/lab_pin.sym} 20 700 0 0 {name=bMPON lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNON L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 800 0 0 {name=gMNON lab=on}
+C {devices/lab_pin.sym} 20 770 0 0 {name=dMNON lab=on_b}
+C {devices/lab_pin.sym} 20 830 0 0 {name=sMNON lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=bMNON lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MPPD0 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 700 0 0 {name=gMPPD0 lab=cal}
+C {devices/lab_pin.sym} 220 670 0 0 {name=sMPPD0 lab=vdd}
+C {devices/lab_pin.sym} 220 730 0 0 {name=dMPPD0 lab=pd_on_mid}
+C {devices/lab_pin.sym} 220 700 0 0 {name=bMPPD0 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MPPD1 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 800 0 0 {name=gMPPD1 lab=on_b}
+C {devices/lab_pin.sym} 220 770 0 0 {name=sMPPD1 lab=pd_on_mid}
+C {devices/lab_pin.sym} 220 830 0 0 {name=dMPPD1 lab=pd_on}
+C {devices/lab_pin.sym} 220 800 0 0 {name=bMPPD1 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MNPD0 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 700 0 0 {name=gMNPD0 lab=cal}
+C {devices/lab_pin.sym} 320 670 0 0 {name=dMNPD0 lab=pd_on}
+C {devices/lab_pin.sym} 320 730 0 0 {name=sMNPD0 lab=vss}
+C {devices/lab_pin.sym} 320 700 0 0 {name=bMNPD0 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MNPD1 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 800 0 0 {name=gMNPD1 lab=on_b}
+C {devices/lab_pin.sym} 320 770 0 0 {name=dMNPD1 lab=pd_on}
+C {devices/lab_pin.sym} 320 830 0 0 {name=sMNPD1 lab=vss}
+C {devices/lab_pin.sym} 320 800 0 0 {name=bMNPD1 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MPPDI L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 700 0 0 {name=gMPPDI lab=pd_on}
+C {devices/lab_pin.sym} 420 670 0 0 {name=sMPPDI lab=vdd}
+C {devices/lab_pin.sym} 420 730 0 0 {name=dMPPDI lab=pd_on_b}
+C {devices/lab_pin.sym} 420 700 0 0 {name=bMPPDI lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNPDI L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 800 0 0 {name=gMNPDI lab=pd_on}
+C {devices/lab_pin.sym} 420 770 0 0 {name=dMNPDI lab=pd_on_b}
+C {devices/lab_pin.sym} 420 830 0 0 {name=sMNPDI lab=vss}
+C {devices/lab_pin.sym} 420 800 0 0 {name=bMNPDI lab=vss}
