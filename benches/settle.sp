@@ -25,11 +25,11 @@ rt0 t0_drive t0 1k
 * The offset planted at the inp gate puts the trip point halfway between codes
 * 100000 and 100001, so each lands half a step from vref.
 xbias vdd 0 ibias en vbp vbdac kt_bias
-xcore vdd 0 inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal out fb kt_core
+xcore vdd 0 inp inn vbp vbdac t0 t1 t2 t3 t4 t5 cal en out fb kt_core
 vplant inp vref dc 0
 cload out 0 10p
 cpd pd 0 20p
-xswitches vdd 0 cal az pd inn vref fb out cmp kt_switches
+xswitches vdd 0 cal en az pd inn vref fb out cmp kt_switches
 ccmp_load cmp 0 5f
 
 .control
