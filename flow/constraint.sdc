@@ -19,19 +19,19 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Asynchronous inputs
-# cmp comes from the slicer and rst_n (en) from outside the block. Neither is
-# related to clk, and each has its own two-flop synchroniser inside. We bound
-# the path from the pin to the first flops at 2 ns, far below the period, to
-# keep both inputs off long routes. The input delay of 0 only starts that
-# bound at the pin. Hold and removal checks are dropped because they mean
+# cmp comes from the slicer, and rst_n (en) and sleep from outside the block.
+# None is related to clk, and each has its own two-flop synchroniser inside.
+# We bound the path from the pin to the first flops at 2 ns, far below the
+# period, to keep the inputs off long routes. The input delay of 0 only starts
+# that bound at the pin. Hold and removal checks are dropped because they mean
 # nothing without a clock relation.
-set asynchronous_inputs [get_ports {cmp rst_n}]
+set asynchronous_inputs [get_ports {cmp rst_n sleep}]
 set_input_delay 0 -clock clk $asynchronous_inputs
 set_max_delay 2 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # Outputs
-# t, cal, az and done steer the analog circuit, which settles over
+# t, cal, az, on and done steer the analog circuit, which settles over
 # microseconds before the next decision. They are timed against the whole
 # period with no outside delay.
 set_output_delay 0 -clock clk [all_outputs]

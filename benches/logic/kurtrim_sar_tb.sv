@@ -448,7 +448,7 @@ module kurtrim_sar_tb;
     int  last_clock;
     real transition;
 
-    if (decide_clocks + FLOAT + 2 >= HISTORY || settle_clocks < 2) begin
+    if (decide_clocks + FLOAT + 2 >= HISTORY) begin
       $fatal(1, "the bench's history of %0d clocks is too short for DECIDE %0d", HISTORY, decide_clocks);
     end
     last_clock = search_end + DONE_DELAY + AFTER_SEARCH;

@@ -18,19 +18,39 @@ kurtrim is the photodiode front end of the PPG channel of a wearable chip, on SK
                   kt_trimdac: 63 units steered into a or b,           S_x to vss
                   half-step unit into b during calibration
  ibias --> kt_bias --> vbp (tails), vbdac (DAC units, filtered); en low parks every mirror gate at its rail
- clk, en, cmp --> kurtrim_sar --> t[5:0], cal, az, done
+ clk, en, cmp, sleep --> kurtrim_sar --> t[5:0], cal, az, on, done
 ```
 
 ## Operation
 
-| Mode | en | cal | az | S_pd, S_fb | S_park, S_short | S_plate | S_slice | S_az | S_x | Behaviour |
-|---|---|---|---|---|---|---|---|---|---|---|
-| off | 0 | 0 | 0 | on | off | on | off | off | on | mirrors off, logic in reset, code 100000 |
-| auto-zero | 1 | 1 | 1 | off | on | on | off | on | off | open loop, inputs shorted; Cs stores vref against the slicer's own trip point |
-| compare | 1 | 1 | 0 | off | on | off | on | off | off | the slicer compares `out` with vref, and the search decides |
-| amplify | 1 | 0 | 0 | on | off | on | off | off | on | transimpedance amplifier; the slicer draws no current |
+| Mode | en | on | cal | az | S_pd, S_fb | S_park, S_short | S_plate | S_slice | S_az | S_x | Behaviour |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| off | 0 | 0 | 0 | 0 | on | off | on | off | off | on | mirrors off, logic in reset, code 100000 |
+| auto-zero | 1 | 1 | 1 | 1 | off | on | on | off | on | off | open loop, inputs shorted; Cs stores vref against the slicer's own trip point |
+| compare | 1 | 1 | 1 | 0 | off | on | off | on | off | off | the slicer compares `out` with vref, and the search decides |
+| amplify | 1 | 1 | 0 | 0 | on | off | on | off | off | on | transimpedance amplifier; the slicer draws no current |
+| standby | 1 | 0 | 0 | 0 | off | on | on | off | off | on | mirrors off but the code kept, `pd` parked at vref, `done` low |
 
-After `en` rises the logic waits 16 clocks of the 100 kHz bench clock, then gives each bit 6 clocks, MSB first. `az` is high for the first 14 clocks and again for the first two clocks of every bit window, so the slicer's input floats for 40 us before each decision, and only NMOS switches touch it. The clock must run without gaps during calibration, because the slicer's input drifts on Cs while it floats. A bit is kept while `cmp` stays low, that is while `out` is still below vref. A 1 on a bit steers its current into RL a (the drain of the inn device), which raises `out`. The code is offset binary: 100000 is the untrimmed code, and the trim reported below is the code minus 32. Because the search rounds down, the half-step unit is steered into side b during calibration, so the search ends within half a step of zero. `cal` falls 535 us after `en`, and `done` follows two clocks later.
+After `en` rises the logic waits SETTLE = 16 clocks of the 100 kHz bench clock, then gives each bit DECIDE = 11 clocks, MSB first. `az` is high in every window except its last four clocks, the first window included, so the slicer's input floats for exactly 40 us before each decision edge, and only NMOS switches touch it. `cmp` passes two synchronising flops, so the sample that a decision uses is taken 20 us into the float and 90 us after the code last changed, while `out` needs 33 to 56 us on the extracted core to cross vref from a rail. The clock must run without gaps during calibration, because the slicer's input drifts on Cs while it floats. A bit is kept while `cmp` stays low, that is while `out` is still below vref. A 1 on a bit steers its current into RL a (the drain of the inn device), which raises `out`. The code is offset binary: 100000 is the untrimmed code, and the trim reported below is the code minus 32. Because the search rounds down, the half-step unit is steered into side b during calibration, so the search ends within half a step of zero. `cal` falls 16 + 6 x 11 clocks after the logic leaves reset, which is 835 us after `en` in the whole-circuit bench, and `done` follows two clocks later, at 855 us.
+
+While `done` is high, `sleep` puts the part in standby with the trim kept. `sleep` is asynchronous and passes two synchronising flops like `cmp`, and the next clock edge acts on it, so `on` and `done` fall together two to three clocks after `sleep` rises, while t stays on its pins and `cal` and `az` stay low. When `sleep` falls, `on` rises in the same way and `done` follows WAKE = 2 clocks later. A `sleep` that rises during a search does not disturb it: the search runs to its end, `done` stays low, and the part goes into standby one clock after `cal` falls. A `sleep` pulse that is over before the search ends leaves no trace. `en` low resets the logic from any state, standby included. For example, with `sleep` high from 30.3 to 130.3 us after `done` rose, `on` and `done` fall at 60 us, `on` comes back at 160 us and `done` at 180 us.
+
+| Port or parameter of kurtrim_sar | Direction or value | Function |
+|---|---|---|
+| clk | in | 100 kHz bench clock |
+| rst_n | in | `en`, asynchronous active-low reset, released through two flops |
+| cmp | in | slicer output, through two flops |
+| sleep | in | standby while `done` is high, through two flops |
+| t[5:0] | out | trim code |
+| cal | out | calibration mode |
+| az | out | auto-zero of the slicer, high only with `cal` |
+| on | out | high while `en` is high, from the release of the reset, except in standby |
+| done | out | calibration finished, low in standby and in the wake |
+| SETTLE | 16 | clocks before the first bit window |
+| DECIDE | 11 | clocks of each bit window |
+| WAKE | 2 | clocks from `on` rising to `done` after standby |
+
+The d_cosim wrapper of the benches adds one input of its own, `probe`, which is not part of kurtrim_sar. While `probe` is high, t carries the final code plus one (minus one at 111111), so a system bench can measure one trim step at the final code in amplify mode. The decks that include `benches/search.sp` drive `sleep` and `probe`.
 
 The slicer is an inverter whose input x is coupled to a plate through a 1 pF Cs. During auto-zero the plate sits at vref and x is shorted to the inverter's output, so Cs holds vref against the inverter's own trip point. In compare, the plate moves to `out` and the inverter trips where `out` crosses vref, whatever process and temperature do to its trip point. A replica of the slicer inverter follows it, so the next stage trips where the slicer rests. S_slice closes only after S_az has opened.
 
@@ -64,7 +84,7 @@ The sign-off figures come from `make check`, whose run `signoff run signoff/kurt
 | Phase margin | at least 50 deg | 70.2 | 69.9 | 83.4 | 82.6 | 58.7 | 58.6 |
 | Trim range up, 30 seeds | at least 20 mV | | 25.0 | | 21.8 | | 27.4 |
 | Trim range down, 30 seeds | at least 20 mV | | 25.8 | | 22.4 | | 28.3 |
-| Calibration time, 3 seeds | at most 1000 us | 555 | 555 | 555 | 555 | 555 | 555 |
+| Calibration time, 3 seeds | at most 1000 us | 855 | 855 | 855 | 855 | 855 | 855 |
 | Output offset after trim, 3 seeds | at most 1 mV | 0.29 | 0.34 | 0.40 | 0.35 | 0.14 | 0.40 |
 | Pulse transimpedance after calibration | 150 to 250 kOhm | 195.7 | 195.7 | 217.3 | 217.3 | 172.9 | 173.0 |
 | Supply current after calibration | at most 250 uA | 108.2 | 108.4 | | | | |
@@ -77,9 +97,9 @@ The drift row is stated at typical only. Its bench also runs at the other two co
 
 kt_core alone, closed through its feedback network, is signed off as a drawn block by `signoff run signoff/kt_core.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and a transimpedance of 194.6, 215.6 and 172.1 kOhm at tt, slow_cold and fast_hot on the extracted layout.
 
-The trim search itself is judged by the logic bench, `benches/logic/run_logic.py`, which runs two Icarus testbenches. The first drives kurtrim_sar from a comparator model of the amplifier whose answer is wrong during auto-zero and until the slicer has settled. It runs every code, every transition exactly and a 1/64 step either side, offsets beyond both ends, `en` dropped at each clock of a search, and the clock stopped high or low in each phase of the search. It checks the end code, the timing of `cal`, `az` and `done`, and that `az` falls two clocks before each sample that a decision uses. The second counts output bits that are X or Z from the first assertion of `en`, while `cmp` is X whenever the search must not use it. `signoff sim signoff/kurtrim.toml logic --corner tt` gives 0 failures over 339 searches and 0 unknown output bits.
+The trim search itself is judged by the logic bench, `benches/logic/run_logic.py`, which runs two Icarus testbenches. Both take SETTLE, DECIDE and WAKE from the design, and `--parameter DECIDE=12` runs them with another value. The first drives kurtrim_sar from a comparator model of the amplifier that answers for the code of DECIDE - 2 clocks earlier and is wrong during auto-zero and until the slicer has settled. It runs every code, every transition exactly and a 1/64 step either side, offsets beyond both ends, `en` dropped at each clock of a search and after it, the clock stopped high or low in each phase of the search, and `sleep` raised at every clock of a search and after it for one clock and for 25, or high from before the release and dropped at every clock. It checks the end code against the ideal, the timing of `cal`, `az`, `on` and `done` (with `done` exactly WAKE clocks after `on` rises), that the code is kept through standby, that `az` falls four clocks before each decision edge and implies `cal`, and that the code stays put for at least DECIDE - 2 clocks before every sample that a decision uses. The second counts output bits that are X or Z from the first assertion of `en`, while `cmp` is X whenever the search must not use it (outside 0.1 us around its sampling edge) and `sleep` is X through each search up to its last two clocks. The runner fails when the second test completes fewer searches or takes fewer samples than it plans. `signoff sim signoff/kurtrim.toml logic --corner tt` gives 0 failures over 693 searches (106 standbys, 100 wakes), 0 unknown output bits in 733 samples, and 857.5 us from `en` to `done` at the latest phase of `en` against the clock.
 
-The flow bench, `flow/run_flow.py`, takes kurtrim_sar through the stock ORFS flow on sky130hd with slow and fast corners, a 5% derate and a hold margin of 0.1 ns, then times the routed block in OpenROAD with one corner's slack at a time. The clock is constrained at its real 10 us period, so register paths have microseconds of slack, and the setup figure is set by the 2 ns bound that the SDC puts on the asynchronous inputs `cmp` and `en` up to their synchronisers. `signoff sim signoff/kurtrim.toml flow --corner tt` gives a worst setup slack of 1.40 ns at the slow corner, a worst hold slack of 0.090 ns at the fast corner (a removal check of the reset), and no routing, antenna or DRC violation, on 120 cells in a 60 by 60 um die.
+The flow bench, `flow/run_flow.py`, takes kurtrim_sar through the stock ORFS flow on sky130hd with slow and fast corners, a 5% derate and a hold margin of 0.1 ns, then times the routed block in OpenROAD with one corner's slack at a time. The clock is constrained at its real 10 us period, so register paths have microseconds of slack, and the setup figure is set by the 2 ns bound that the SDC puts on the asynchronous inputs `cmp`, `en` and `sleep` up to their synchronisers. `signoff sim signoff/kurtrim.toml flow --corner tt` gives a worst setup slack of 1.39 ns at the slow corner, a worst hold slack of 0.093 ns at the fast corner (a removal check of the reset), and no routing, antenna or DRC violation, on 150 cells in a 60 by 60 um die.
 
 The same rows and the design margins also run at seven crossings of the specification's ranges (`signoff/crossings.toml`, see `doc/crossings.rst`), where every row is met.
 
