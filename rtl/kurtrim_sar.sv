@@ -2,10 +2,10 @@
 // approximation of the trim DAC code t, MSB first. After en is released, cal
 // holds the amplifier in comparator mode, and we wait SETTLE clocks and then
 // give every bit DECIDE clocks, keeping it while cmp says the output is still
-// below vref; az auto-zeroes the slicer in every window except its last four
-// clocks. When bit 0 is decided cal falls and done follows two clocks later.
-// While done is high, sleep puts the part in standby with the code kept (on
-// and done low), and done comes back WAKE clocks after on has risen again.
+// below vref, with az auto-zeroing the slicer in all but the last four clocks
+// of each window. When bit 0 is decided cal falls and done follows two clocks
+// later. While done is high, sleep puts the part in standby with the code
+// kept (on and done low), and done comes back WAKE clocks after on rises.
 
 `timescale 1ns / 1ps
 

@@ -114,8 +114,8 @@ module kurtrim_sar_reset_tb;
   endtask
 
   // en is asynchronous to clk, so it rises between edges. sleep is unknown
-  // through the search until the last clocks whose level reaches the end of
-  // the search through the synchroniser, and then takes the given level.
+  // through the search except its last two clocks, whose level the
+  // synchroniser carries to the end of the search.
   task automatic release_and_search(logic sleep_at_end);
     #(PERIOD / 4.0);
     rst_n = 1'b1;
