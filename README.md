@@ -31,7 +31,7 @@ kurtrim is the photodiode front end of the PPG channel of a wearable chip, on SK
 | amplify | 1 | 1 | 0 | 0 | on | off | on | off | off | on | transimpedance amplifier; the slicer draws no current |
 | standby | 1 | 0 | 0 | 0 | off | on | on | off | off | on | mirrors off but the code kept, `pd` parked at vref, `done` low |
 
-After `en` rises the logic waits SETTLE = 16 clocks of the 100 kHz bench clock, then gives each bit DECIDE = 11 clocks, MSB first. `az` is high in every window except its last four clocks, the first window included, so the slicer's input floats for exactly 40 us before each decision edge, and only NMOS switches touch it. `cmp` passes two synchronising flops, so the sample that a decision uses is taken 20 us into the float and 90 us after the code last changed, while `out` needs 33 to 56 us on the extracted core to cross vref from a rail. The clock must run without gaps during calibration, because the slicer's input drifts on Cs while it floats. A bit is kept while `cmp` stays low, that is while `out` is still below vref. A 1 on a bit steers its current into RL a (the drain of the inn device), which raises `out`. The code is offset binary: 100000 is the untrimmed code, and the trim reported below is the code minus 32. Because the search rounds down, the half-step unit is steered into side b during calibration, so the search ends within half a step of zero. `cal` falls 16 + 6 x 11 clocks after the logic leaves reset, which is 835 us after `en` in the whole-circuit bench, and `done` follows two clocks later, at 855 us.
+After `en` rises the logic waits SETTLE = 16 clocks of the 100 kHz bench clock, then gives each bit DECIDE = 9 clocks, MSB first. `az` is high in every window except its last four clocks, the first window included, so the slicer's input floats for exactly 40 us before each decision edge, and only NMOS switches touch it. `cmp` passes two synchronising flops, so the sample that a decision uses is taken 20 us into the float and 70 us after the code last changed. On the extracted core `out` needs at most 38.7 us to cross vref from either rail with half a step of residual (settle bench, at sf_1v62_cold_rhigh), so the sample comes at least 1.8 times that late. The clock must run without gaps during calibration, because the slicer's input drifts on Cs while it floats. A bit is kept while `cmp` stays low, that is while `out` is still below vref. A 1 on a bit steers its current into RL a (the drain of the inn device), which raises `out`. The code is offset binary: 100000 is the untrimmed code, and the trim reported below is the code minus 32. Because the search rounds down, the half-step unit is steered into side b during calibration, so the search ends within half a step of zero. `cal` falls 16 + 6 x 9 clocks after the logic leaves reset, which is 715 us after `en` in the whole-circuit bench, and `done` follows two clocks later, at 735 us.
 
 While `done` is high, `sleep` puts the part in standby with the trim kept. `sleep` is asynchronous and passes two synchronising flops like `cmp`, and the next clock edge acts on it, so `on` and `done` fall together two to three clocks after `sleep` rises, while t stays on its pins and `cal` and `az` stay low. When `sleep` falls, `on` rises in the same way and `done` follows WAKE = 2 clocks later. A `sleep` that rises during a search does not disturb it: the search runs to its end, `done` stays low, and the part goes into standby one clock after `cal` falls. A `sleep` pulse that is over before the search ends leaves no trace. `en` low resets the logic from any state, standby included. For example, with `sleep` high from 30.3 to 130.3 us after `done` rose, `on` and `done` fall at 60 us, `on` comes back at 160 us and `done` at 180 us.
 
@@ -47,7 +47,7 @@ While `done` is high, `sleep` puts the part in standby with the trim kept. `slee
 | on | out | high while `en` is high, from the release of the reset, except in standby |
 | done | out | calibration finished, low in standby and in the wake |
 | SETTLE | 16 | clocks before the first bit window |
-| DECIDE | 11 | clocks of each bit window |
+| DECIDE | 9 | clocks of each bit window |
 | WAKE | 2 | clocks from `on` rising to `done` after standby |
 
 The d_cosim wrapper of the benches adds one input of its own, `probe`, which is not part of kurtrim_sar. While `probe` is high, t carries the final code plus one (minus one at 111111), so a system bench can measure one trim step at the final code in amplify mode. The decks that include `benches/search.sp` drive `sleep` and `probe`.
