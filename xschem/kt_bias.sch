@@ -133,10 +133,9 @@ C {sky130_fd_pr/res_high_po.sym} 1300 -400 0 0 {name=RFILT3 W=0.69 L=195 model=r
 C {devices/lab_pin.sym} 1300 -430 0 0 {name=lf9 lab=vbdac_f2}
 C {devices/lab_pin.sym} 1300 -370 0 0 {name=lf10 lab=vbdac}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=lf11 lab=vss}
-T {hold switch: vbdac sits at 0.3 to 0.8 V, where the NMOS passes. In standby the reference side floats up towards vdd,} 800 -820 0 0 0.2 0.2 {}
-T {so the held side is the source of both devices, each with its gate 0.3 V or more beyond it, and only the junctions leak.} 800 -800 0 0 0.2 0.2 {}
-T {The PMOS junction leaks up and the NMOS junction down, so the held node drifts towards mid-supply, above its bias} 800 -780 0 0 0.2 0.2 {}
-T {at every corner, and the units start from the slow side at the first wake} 800 -760 0 0 0.2 0.2 {}
+T {hold switch: vbdac sits at 0.3 to 0.8 V, where the NMOS passes. In standby the reference side floats up towards vdd,} 800 -800 0 0 0.2 0.2 {}
+T {so both devices are off by 0.3 V or more and only their junctions leak. The PMOS junction pulls up and the NMOS junction down,} 800 -780 0 0 0.2 0.2 {}
+T {so the held node drifts above its bias, and a first wake starts from the slow side} 800 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -700 0 0 {name=MNH L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -700 0 0 {name=lh0 lab=hold}
 C {devices/lab_pin.sym} 1020 -730 0 0 {name=lh1 lab=vbdac_ref}
@@ -147,7 +146,7 @@ C {devices/lab_pin.sym} 1080 -700 0 0 {name=lh4 lab=wake_b}
 C {devices/lab_pin.sym} 1120 -730 0 0 {name=lh5 lab=vbdac_ref}
 C {devices/lab_pin.sym} 1120 -670 0 0 {name=lh6 lab=vbdac_hold}
 C {devices/lab_pin.sym} 1120 -700 0 0 {name=lh7 lab=vdd}
-T {hold opens a few ns after on falls, and closes once the reference is back: a copy of the vbp branch charges wake} 0 500 0 0 0.25 0.25 {}
+T {hold opens a few ns after on falls, and closes 13 to 27 us after it rises, once the reference is back: a copy of the vbp branch charges wake} 0 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPD L=20 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=ld0 lab=vbp}
 C {devices/lab_pin.sym} 20 570 0 0 {name=ld1 lab=vdd}
