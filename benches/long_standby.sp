@@ -31,7 +31,7 @@ rt0 t0_drive t0 1k
 
 .control
 set num_threads=1
-save v(on) v(out) v(vref) v(vdd)
+save v(on) v(out) v(vref) v(vdd) v(vbdac)
 
 * The search is the logic's, each bit decided on v(out) - v(vref) in
 * calibration mode, as the drift bench does.
@@ -47,6 +47,7 @@ let stop = wake_at + 100u
 let before = 0
 let after = 0
 let shift = 0
+let droop = 0
 
 destroy all
 op
@@ -85,14 +86,21 @@ alter @von[pwl] = [ 0 $high $&sleep_at $high $&sleep_end 0 $&wake_at 0 $&wake_en
 destroy all
 let before = 1e9
 let after = 1e9
+let droop = 1e9
 tran 1u $&stop
 meas tran out_before avg v(out) from=60u to=95u
 meas tran vref_before avg v(vref) from=60u to=95u
 meas tran out_after avg v(out) from=40.16m to=40.2m
 meas tran vref_after avg v(vref) from=40.16m to=40.2m
+
+* The held node first rises by tens of mV as the unit stacks leave saturation,
+* so its droop is taken from 1 ms into the standby to just before wake.
+meas tran vbdac_early find v(vbdac) at=1.1m
+meas tran vbdac_late find v(vbdac) at=40.09m
+let droop = 1000 * (vbdac_late - vbdac_early)
 let before = 1000 * (out_before - vref_before)
 let after = 1000 * (out_after - vref_after)
-if (before ge 1e8) | (after ge 1e8)
+if (before ge 1e8) | (after ge 1e8) | (droop ge 1e8)
   echo "long_standby: a measure of the transient failed"
   quit 1
 end
@@ -103,5 +111,6 @@ echo "vos_before_mv = $&before"
 echo "vos_after_mv = $&after"
 echo "vos_after_abs_mv = $&after_abs"
 echo "standby_shift_mv = $&shift"
+echo "vbdac_droop_mv = $&droop"
 .endc
 .end
