@@ -361,3 +361,132 @@ extracted core), unless a row says otherwise.
      - model_bandwidth at every corner; ``tests/test_model.py`` (fits of a
        known response)
 
+
+Review of the IP as built, and of the plan beyond the specification
+--------------------------------------------------------------------
+
+The IP with every row met was read again as a design review: the leaf
+netlists, the layout script, the model and its bench, the logic and the raw
+files of a full run on a clean clone. The plan was then extended with
+standby, the ambient-light DAC and gain settings, and that extension was read
+by one fresh reviewer with only the specification and the plan, by arithmetic
+and without simulation. Findings 30 to 37 came from the first reading and 37
+to 41 from the second. The figures in the last two columns come from the runs
+named there, on the extracted core with kt_bias and kt_switches as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - With -15 mV planted at typical, trim_ends ended on code 49 where 50
+       is right (0.56 mV where 0.26 mV was due). In the code-50 window
+       ``out`` was still falling at the sample, 40 us after the code
+       change, and a step through the trip point took 33 to 41 us.
+     - Eroded offset_after_trim and trim_ends to about half their margin
+     - Bit windows of DECIDE = 9 clocks with ``az`` high for all but the
+       last four, so the sample comes 70 us after the code change while x
+       still floats exactly 40 us. Calibration ends 735 us after ``en``.
+       The same case now ends on code 50 with 0.27 mV (0.33 step).
+     - settle_margin at every corner and crossing (``benches/settle.sp``);
+       trim_ends_steps (at most 0.65 step); the logic bench checks that
+       the code is constant for DECIDE - 2 clocks before every sample
+   * - 31
+     - The three seeds of the system bench were all under 1 mV before
+       trim, so a search or DAC stuck at 100000 passed
+       offset_after_trim.
+     - Hid a failing case
+     - The system bench plants 4 mV at the inp gate, so the search moves
+       about five codes on every seed. It prints the code, the size of one
+       step at the final code (a bench-only probe in the d_cosim wrapper
+       moves the code by one after the pulse) and the offset in steps.
+     - offset_after_trim; fault dac_bias_off (the DAC reference sink's
+       gate on vss) fails it with 4.0 mV at typical
+   * - 32
+     - The model drew its 200 offsets from a spread 20% narrower than the
+       30 whole-circuit seeds.
+     - Eroded the trust in offset_after_trim_seeds
+     - See the model notes below this table.
+     - a goal in ``signoff/kurtrim.toml``
+   * - 33
+     - Every model calibration used an ideal slicer, and the four seeds
+       rerun with the transistor switches were printed but not judged.
+     - Hid a failing case
+     - See the model notes below this table.
+     - project rows on the transistor check
+   * - 34
+     - The model's second pole and zero were fitted at one frequency on a
+       bench that loads the core in neither mode, with the output
+       resistance and the unit drain level typed in.
+     - Eroded model_bandwidth
+     - See the model notes below this table.
+     - model_bandwidth; ``tests/test_model.py``
+   * - 35
+     - The slicer, drift and trim_range decks ran ``op`` and ``meas`` in
+       control loops that reuse vector names, so a failed analysis could
+       leave the previous value to be printed.
+     - Could hide a failing case
+     - Every deck that runs an analysis in a loop (slicer, settle, drift,
+       long_standby) destroys the old plots, sets each result to a
+       sentinel before the analysis and stops with ``quit 1`` when the
+       sentinel is still there. trim_range runs no loop.
+     - ``tests/test_decks.py`` runs ``tests/cases/stale_measure.cir``,
+       whose second measure fails, and expects exit status 1 with only
+       the first figure printed
+   * - 36
+     - Smaller items: the S_pd and vbdac notes were wrong, the reset test's
+       counts gated nothing, the model's transistor-switch runs shared one
+       run folder, drift_mv was not what its name says, about 31% of
+       kt_core was empty and a and b ran unshielded beside ``cal``,
+       ``out`` and ``fb``.
+     - Cosmetic to margin
+     - The S_pd note gives about 750 Ohm. The vbdac note no longer claims
+       the filter has settled by the first decision. The logic runner
+       fails when the reset test completes fewer searches or samples than
+       it plans. drift prints change_mv beside drift_mv, and the deck says
+       that drift_mv is the larger offset at the two ends of the range.
+       The floorplan and the shielding of a and b are not done yet: they
+       belong to the drawing of the whole IP.
+     - ``tests/test_logic_runner.py``; drift; the layout items stand in
+       ``signoff/pending``
+   * - 37
+     - DECIDE = 8 gives 60 us against an estimated 47 to 56 us for a
+       crossing from the rail at slow_cold, short of 1.5 times.
+     - Blocked settle_margin at slow_cold
+     - The crossings were measured instead of estimated: 28.0, 36.8 and
+       22.9 us at tt, slow_cold and fast_hot, and at most 38.7 us at
+       sf_1v62_cold_rhigh and ss_1v98_cold_rhigh. DECIDE = 9 gives 70 us,
+       at least 1.81 times the slowest. Longer windows were chosen over a
+       faster comparator mode because they leave the comparison point and
+       the drawn core as they are.
+     - settle_margin at every corner and crossing; trim_ends at
+       slow_cold
+   * - 40
+     - Waking with the DAC bias re-settling from its rail takes about
+       80 us of slew and a 37 us time constant at slow_cold, a gate held
+       at its bias keeps 7 uA of trim units flowing in standby, and
+       uncancelled photocurrent pulls ``pd`` to a junction clamp.
+     - Blocked wake_time and standby_current
+     - vbdac is held on its filter by a transmission gate that opens with
+       ``on`` and closes 13 to 27 us after wake, once the reference is
+       back. The steering switches of every DAC bit are gated with ``on``,
+       so the units are cut in series. With ``on`` low S_pd opens and
+       S_park and S_short hold ``pd`` and inn at vref, while S_fb keeps
+       ``out`` at vref through Rf. WAKE = 2 clocks.
+     - wake_time, wake_offset, wake_pulse and standby_current (standby
+       bench); standby_offset (long_standby, 40 ms at fast_hot); fault
+       hold_wrong_phase
+   * - 41
+     - 1 nA of leakage from kt_ambient into ``pd`` adds 0.20 to 0.24 mV at
+       fast_hot, which the trim cannot see, and the Rf and Cf switches on
+       ``fb`` had no leakage limit.
+     - Erodes offset_after_trim to a few tens of uV of margin
+     - Not built yet: kt_ambient and the switched feedback network come
+       with the ambient-light DAC and the gain settings.
+     - the system bench at fast_hot and the hot crossings, once those
+       blocks exist; both stand in ``signoff/pending``

@@ -218,3 +218,63 @@ spread of the untrimmed offset from 50 copies of the two stages' leaf
 schematics instead (4 s), and the units' spread from 200 copies of the unit
 stack. Both are the kit's mismatch at the drawn sizes, without the layout's
 wires, which carry no mismatch in the extraction.
+
+Decisions sampled before out had crossed vref
+---------------------------------------------
+
+With six-clock bit windows the search sampled ``cmp`` 40 us after each code
+change. From a rail, ``out`` needs 23 to 39 us to cross vref with half a step
+of residual on the extracted core (settle bench), so a trial half a step past
+the trip point could be read on the wrong side. With -15 mV planted at
+typical the search ended on code 49 where 50 is right. The windows are now
+nine clocks with ``az`` high for all but the last four, so the sample comes
+70 us after the change and the float stays 40 us. The same case ends on code
+50 (trim_ends).
+
+Held DAC bias pulled to vss by its own switch
+---------------------------------------------
+
+The first hold switch of vbdac was an NMOS alone. With ``on`` low nothing
+drives the held node, and before the first enable the operating point put it
+at 0.03 V through the NMOS junction. The first calibration then started with
+the units overdriven and recovered only through the 370 kOhm filter, and the
+trimmed offset at typical rose from 0.34 to 0.48 mV. A PMOS in parallel,
+whose junction to vdd balances the NMOS one, keeps the held node above its
+bias at every corner, and the offset came back to 0.33 mV.
+
+Hold switch closed before the reference was back
+------------------------------------------------
+
+The first delay of the hold switch, a MOS capacitor of 8 by 8 um, closed it
+3 to 6 us after wake while the DAC reference was still 5 to 36 mV off, which
+moved the held vbdac by 0.14 to 0.83 mV. A 20 by 16 um capacitor closes it
+13 to 27 us after wake, when the reference is within 0.1 mV.
+
+Leaking pull-up on vbdac
+------------------------
+
+The minimum-length PMOS that pulled vbdac to vdd while ``en`` was low leaked
+about 9.5 nA at fast_hot while it was off. Across the filter that is 3.5 mV,
+so the units ran about 2.6% weak in every mode. The pull-up is gone, because
+the hold switch now decides the level of vbdac while ``on`` is low.
+
+Reset test blind to a one-flop synchroniser
+-------------------------------------------
+
+The reset test made ``cmp`` known from the moment the slicer had settled, so
+a search with one synchronising flop, which samples 30 us into the float,
+passed every check. ``cmp`` is now unknown except 0.1 us either side of its
+sampling edge. A monitor that read the outputs at the same instant as the
+next stimulus changed ``en`` gave false reset failures and now reads half a
+nanosecond after the edge.
+
+A standby slip that the short standby did not show
+--------------------------------------------------
+
+Two slips of the vbdac hold switch were tried as planted faults. With the
+switch driven by ``on`` instead of its delayed phase, and with its PMOS
+driven by the phase of its NMOS, the standby bench at typical still woke in
+20 us with the offset moved by only 0.22 and 0.24 mV, because 160 us of
+standby lets the held node move little. The second slip is kept and aimed at
+the 40 ms standby at 85 C instead, where the held node rises by 193 mV and
+the offset after wake reaches 5.1 mV at fast_hot (long_standby).

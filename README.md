@@ -17,23 +17,25 @@ kurtrim is the photodiode front end of the PPG channel of a wearable chip, on SK
                                 |                                   Cs  |
                   kt_trimdac: 63 units steered into a or b,           S_x to vss
                   half-step unit into b during calibration
- ibias --> kt_bias --> vbp (tails), vbdac (DAC units, filtered); en low parks every mirror gate at its rail
+ ibias --> kt_bias --> vbp (tails), vbdac (DAC units, filtered); on low parks vbp and holds vbdac
  clk, en, cmp, sleep --> kurtrim_sar --> t[5:0], cal, az, on, done
 ```
 
 ## Operation
 
-| Mode | en | on | cal | az | S_pd, S_fb | S_park, S_short | S_plate | S_slice | S_az | S_x | Behaviour |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| off | 0 | 0 | 0 | 0 | on | off | on | off | off | on | mirrors off, logic in reset, code 100000 |
-| auto-zero | 1 | 1 | 1 | 1 | off | on | on | off | on | off | open loop, inputs shorted; Cs stores vref against the slicer's own trip point |
-| compare | 1 | 1 | 1 | 0 | off | on | off | on | off | off | the slicer compares `out` with vref, and the search decides |
-| amplify | 1 | 1 | 0 | 0 | on | off | on | off | off | on | transimpedance amplifier; the slicer draws no current |
-| standby | 1 | 0 | 0 | 0 | off | on | on | off | off | on | mirrors off but the code kept, `pd` parked at vref, `done` low |
+| Mode | en | on | cal | az | S_pd | S_fb | S_park, S_short | S_plate | S_slice | S_az | S_x | Behaviour |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| off | 0 | 0 | 0 | 0 | off | on | on | on | off | off | on | mirrors off, logic in reset, code 100000, `pd` parked at vref |
+| auto-zero | 1 | 1 | 1 | 1 | off | off | on | on | off | on | off | open loop, inputs shorted; Cs stores vref against the slicer's own trip point |
+| compare | 1 | 1 | 1 | 0 | off | off | on | off | on | off | off | the slicer compares `out` with vref, and the search decides |
+| amplify | 1 | 1 | 0 | 0 | on | on | off | on | off | off | on | transimpedance amplifier; the slicer draws no current |
+| standby | 1 | 0 | 0 | 0 | off | on | on | on | off | off | on | mirrors off, vbdac held and the DAC units cut, the code kept, `pd` parked at vref, `done` low |
 
 After `en` rises the logic waits SETTLE = 16 clocks of the 100 kHz bench clock, then gives each bit DECIDE = 9 clocks, MSB first. `az` is high in every window except its last four clocks, the first window included, so the slicer's input floats for exactly 40 us before each decision edge, and only NMOS switches touch it. `cmp` passes two synchronising flops, so the sample that a decision uses is taken 20 us into the float and 70 us after the code last changed. On the extracted core `out` needs at most 38.7 us to cross vref from either rail with half a step of residual (settle bench, at sf_1v62_cold_rhigh), so the sample comes at least 1.8 times that late. The clock must run without gaps during calibration, because the slicer's input drifts on Cs while it floats. A bit is kept while `cmp` stays low, that is while `out` is still below vref. A 1 on a bit steers its current into RL a (the drain of the inn device), which raises `out`. The code is offset binary: 100000 is the untrimmed code, and the trim reported below is the code minus 32. Because the search rounds down, the half-step unit is steered into side b during calibration, so the search ends within half a step of zero. `cal` falls 16 + 6 x 9 clocks after the logic leaves reset, which is 715 us after `en` in the whole-circuit bench, and `done` follows two clocks later, at 735 us.
 
 While `done` is high, `sleep` puts the part in standby with the trim kept. `sleep` is asynchronous and passes two synchronising flops like `cmp`, and the next clock edge acts on it, so `on` and `done` fall together two to three clocks after `sleep` rises, while t stays on its pins and `cal` and `az` stay low. When `sleep` falls, `on` rises in the same way and `done` follows WAKE = 2 clocks later. A `sleep` that rises during a search does not disturb it: the search runs to its end, `done` stays low, and the part goes into standby one clock after `cal` falls. A `sleep` pulse that is over before the search ends leaves no trace. `en` low resets the logic from any state, standby included. For example, with `sleep` high from 30.3 to 130.3 us after `done` rose, `on` and `done` fall at 60 us, `on` comes back at 160 us and `done` at 180 us.
+
+In standby the analog top sees `on` low. Every mirror gate is parked at its rail except vbdac, which a transmission gate in kt_bias holds on the 90 pF of DAC unit gates behind its filter. The gate opens a few nanoseconds after `on` falls and closes 13 to 27 us after it rises, once the reference has come back, so the held bias is disturbed by less than 0.1 mV. The steering switches of every DAC bit are gated with `on`, so the units carry no current while their gates stay biased. S_pd opens and S_park and S_short hold `pd` and inn at vref, while S_fb stays closed so that Rf holds `out` at vref and the loop wakes from its own operating point.
 
 | Port or parameter of kurtrim_sar | Direction or value | Function |
 |---|---|---|
@@ -65,7 +67,7 @@ The slicer is an inverter whose input x is coupled to a plate through a 1 pF Cs.
 | vref | in | 0.5 V bench reference |
 | pd | in | photodiode |
 | out | out | transimpedance output, 10 pF load |
-| en | in | enable, and active-low reset of the logic |
+| on | in | from kurtrim_sar: the mirrors, the DAC units and S_pd run while it is high |
 | t0 to t5 | in | trim code from kurtrim_sar |
 | cal | in | calibration mode from kurtrim_sar |
 | az | in | auto-zero of the slicer from kurtrim_sar, high only with `cal` |
