@@ -20,8 +20,9 @@ resistor. The feedback network is a 200 kOhm res_high_po resistor in parallel
 with a 3 pF MIM capacitor. The trim DAC has 63 unit current sources, each
 steered into a or b by its bit, and a half-step unit that is steered into b
 during calibration and dumped to vss afterwards. kt_bias makes the tail bias
-and the filtered DAC bias from the 10 uA bench current, and parks every mirror
-gate at its rail while ``en`` is low. kt_switches holds the mode switches and
+and the filtered DAC bias from the 10 uA bench current. While ``on`` is low
+it parks the tail mirror at its rail and holds the DAC bias on its filter
+capacitor. kt_switches holds the mode switches and
 the slicer, an inverter whose input is coupled through a 1 pF capacitor and
 which is followed by a replica of itself. The search, kurtrim_sar, is a
 SystemVerilog block that is placed and routed with the sky130hd standard cells.
@@ -51,9 +52,9 @@ Pins
    * - out
      - out
      - transimpedance output
-   * - en
+   * - on
      - in
-     - enable, and active-low reset of the logic
+     - from kurtrim_sar, low before the first enable and in standby
    * - t0 to t5
      - in
      - trim code from kurtrim_sar
@@ -80,6 +81,9 @@ Pins
    * - rst_n
      - in
      - active-low reset, driven by ``en``
+   * - sleep
+     - in
+     - standby while ``done`` is high, taken through two flip-flops
    * - cmp
      - in
      - slicer decision, taken through two flip-flops
@@ -89,6 +93,9 @@ Pins
    * - cal, az
      - out
      - calibration mode and slicer auto-zero
+   * - on
+     - out
+     - high while ``en`` is high, except in standby
    * - done
      - out
      - high once the code is frozen and the loop is closed
@@ -180,21 +187,35 @@ Calibration
      - 0
      - 0
      - transimpedance amplifier, the slicer draws no current
+   * - standby
+     - 1
+     - 0
+     - 0
+     - ``on`` low: mirrors off, DAC bias held and DAC units cut, code kept,
+       ``pd`` parked at vref, ``done`` low
 
 When ``en`` rises, kurtrim_sar leaves reset at the second clock edge and
-asserts ``cal``. The amplifier then settles for 16 clocks, with ``az`` high for
-the first 14 of them. Each bit gets 6 clocks after that, MSB first, with ``az``
-high for the first two. A bit is kept while ``cmp`` stays low, that is while
+asserts ``cal`` and ``on``. The amplifier then settles for 16 clocks, and each
+bit gets 9 clocks after that, MSB first. ``az`` is high in every window except
+its last four clocks, so the slicer's input floats for 40 us before each
+decision, and the sample comes 70 us after the code change, at least 1.8 times
+the slowest crossing of vref from a rail on the extracted core. A bit is kept while ``cmp`` stays low, that is while
 ``out`` is still below vref. A 1 on a bit steers its current into side a (the
 drain of the inn device), which raises ``out``. The code is offset binary, with
 100000 as the untrimmed code. Because the search rounds down, the half-step
 unit in b moves the result to within half a step of zero. After bit 0 ``cal``
-falls, the loop closes with the code frozen, and ``done`` rises two clocks
-later.
+falls 715 us after ``en``, the loop closes with the code frozen, and
+``done`` rises two clocks later.
 
 The clock must run without gaps during calibration. Between the auto-zero
 phases the slicer's input floats on its capacitor, and it drifts for as long
 as the clock stands still. Dropping ``en`` at any point resets the search.
+
+While ``done`` is high, ``sleep`` puts the receiver into standby with its code
+kept, and when ``sleep`` falls ``on`` rises and ``done`` follows two clocks
+(20 us) later, with ``out`` already within 1 mV of its settled level. A
+``sleep`` raised during a search takes effect at its end. The LED windows of a
+PPG frame can then each be preceded by their own wake.
 
 Electrical characteristics
 --------------------------

@@ -81,10 +81,25 @@ TRIM = [
     line("Output offset after trim, magnitude", "offset_after_trim", "offset_after_trim"),
     line("Output offset after trim with 15 mV planted, either sign", "trim_ends_offset", "trim_ends_offset"),
     line("Offset at -20 and 85 C after a trim at 27 C (stretch)", "offset_drift"),
+    line("Output offset after trim in steps of the final code, 15 mV planted", "trim_ends_steps", "trim_ends_steps"),
+    line("Code change to sample over the slowest crossing of vref", "settle_margin", "settle_margin"),
     line("Slicer comparison point against vref after a 40 us float", "slicer_shift", "slicer_shift"),
     line("Slicer comparison point with mismatch", "slicer_shift_seeds", "slicer_shift_seeds"),
     line("Slicer decisions right 1 mV either side of vref (1 is both)", "slicer_decisions", "slicer_decisions"),
 ]
+
+STANDBY = [
+    line("Wake time, on rising to done with out settled within 1 mV", "wake_time"),
+    line("Output offset after wake, 15 mV planted", "wake_offset"),
+    line("Change of the pulse transimpedance across a standby", "wake_pulse"),
+    line("Output offset after a 40 ms standby at 85 C", "standby_offset"),
+    line("Supply current in standby", "standby_current"),
+]
+
+# A PPG frame of 25 Hz with four LED windows of 100 us, each after its own wake
+FRAME_S = 40e-3
+WINDOWS = 4
+WINDOW_S = 100e-6
 
 MODEL = [
     line("Worst output offset after trim over 200 seeds", "offset_after_trim_seeds"),
@@ -102,6 +117,7 @@ LOGIC = [
 TABLES = [
     ("amplifier", "Amplifier", AMPLIFIER),
     ("trim", "Offset trim", TRIM),
+    ("standby", "Standby with the trim kept", STANDBY),
     ("model", "Model of the amplifier and trim", MODEL),
     ("logic", "Trim search logic", LOGIC),
 ]
@@ -311,6 +327,36 @@ def characteristic(entry, runs):
     }
 
 
+def typical_value(run, row):
+    values = [value.value for value in row_values(run, row) if value.corner == TYPICAL]
+    if not values:
+        raise DatasheetError(f"{run.folder}/spec/values.csv has no value of row {row} at {TYPICAL}")
+    return max(values)
+
+
+def frame_average(run):
+    """Average supply current over a frame, awake for each window and its wake."""
+    awake_ua = typical_value(run, "supply_current")
+    standby_ua = typical_value(run, "standby_current")
+    wake_s = typical_value(run, "wake_time") * 1e-6
+    awake_s = WINDOWS * (WINDOW_S + wake_s)
+    if not 0 < awake_s < FRAME_S:
+        raise DatasheetError(f"the awake time of a frame comes out at {awake_s * 1e3:.4g} ms")
+    average = (awake_ua * awake_s + standby_ua * (FRAME_S - awake_s)) / FRAME_S
+    return {"awake_ua": awake_ua, "standby_ua": standby_ua, "wake_us": wake_s * 1e6,
+            "duty_pct": 100 * awake_s / FRAME_S, "average_ua": average}
+
+
+def frame_text(run):
+    figures = frame_average(run)
+    return (f"At a frame of {1 / FRAME_S:g} Hz with {WINDOWS} windows of {WINDOW_S * 1e6:g} us, each after "
+            f"its own wake of {number(figures['wake_us'])} us, the receiver is awake "
+            f"{number(figures['duty_pct'])}% of the time and draws {number(figures['average_ua'])} uA on "
+            f"average at tt, from {number(figures['awake_ua'])} uA awake (supply_current) and "
+            f"{number(figures['standby_ua'])} uA in standby (standby_current), both from the schematic "
+            f"with the extracted core, make check: {run.name}.\n")
+
+
 # tables
 
 def list_table(title, header, rows, widths):
@@ -353,6 +399,8 @@ def document(runs, build):
     parts.append(f".. _datasheet-corners:\n\n{corner_table(runs)}")
     for anchor, title, entries in TABLES:
         parts.append(f".. _datasheet-{anchor}:\n\n{characteristics_table(title, entries, runs)}")
+        if anchor == "standby":
+            parts.append(frame_text(runs["kurtrim"]))
     return "\n".join(parts)
 
 

@@ -27,7 +27,7 @@ DPI = 90
 SIZE = (7.0, 3.6)
 
 # window around the 701 to 800 us photocurrent pulse of the system bench
-PULSE_WINDOW_US = (690.0, 820.0)
+PULSE_WINDOW_US = (820.0, 950.0)
 
 
 def bench_folder(spec, bench, corner):

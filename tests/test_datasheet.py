@@ -17,6 +17,10 @@ name = "system"
 deck = "benches/system.sp"
 
 [[bench]]
+name = "standby"
+deck = "benches/standby.sp"
+
+[[bench]]
 name = "model"
 command = "python3 model/bench.py"
 
@@ -68,6 +72,19 @@ corners = ["tt", "slow_cold", "fast_hot"]
 name = "supply_current"
 figure = "system.idd_ua"
 max = 250
+unit = "uA"
+corners = ["tt"]
+
+[[spec]]
+name = "wake_time"
+figure = "standby.wake_time_us"
+max = 50
+unit = "us"
+
+[[spec]]
+name = "standby_current"
+figure = "standby.standby_ua"
+max = 1
 unit = "uA"
 corners = ["tt"]
 
@@ -133,6 +150,10 @@ CORNER_VALUES = [
     "offset_after_trim_seeds,slow_cold,0.924,mV,schematic",
     "offset_after_trim_seeds,fast_hot,0.835,mV,schematic",
     "logic_bench,tt,0.0,,configured",
+    "wake_time,tt,20.0,us,schematic",
+    "wake_time,slow_cold,30.0,us,schematic",
+    "wake_time,fast_hot,25.0,us,schematic",
+    "standby_current,tt,0.005,uA,schematic",
 ]
 
 CROSSING_VALUES = [
@@ -224,6 +245,21 @@ def test_table_lists_each_line(tmp_path):
     lines = text.splitlines()
     row = lines.index("   * - Transimpedance")
     assert lines[row + 1:row + 5] == ["     - 172.7", "     - 195.3", "     - 216.8", "     - kOhm"]
+
+
+def test_frame_average_current(tmp_path):
+    runs = make_runs(tmp_path)
+    result = datasheet.frame_average(runs["kurtrim"])
+    # four windows of 100 us, each after a 20 us wake at tt, in a 40 ms frame
+    assert result["duty_pct"] == pytest.approx(1.2)
+    assert result["average_ua"] == pytest.approx((108.4 * 480e-6 + 0.005 * (40e-3 - 480e-6)) / 40e-3)
+    assert "1.2% of the time" in datasheet.frame_text(runs["kurtrim"])
+
+    values = [value for value in CORNER_VALUES if not value.startswith("standby_current")]
+    (tmp_path / "no_standby").mkdir()
+    runs = make_runs(tmp_path / "no_standby", values)
+    with pytest.raises(DatasheetError, match="no value of row standby_current"):
+        datasheet.frame_average(runs["kurtrim"])
 
 
 def test_corner_table_names_every_corner(tmp_path):
