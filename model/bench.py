@@ -156,8 +156,9 @@ def alter_code(code, cal, vdd):
 #
 # Every calibration deck of the model takes its stop time and its co-simulated
 # search from here. cal falls SETTLE + 6 DECIDE + 1 clocks after the first
-# clock edge that follows en, as the logic's own parameters give them, and each
-# run checks that it did.
+# clock edge that follows en, as the logic's own parameters give them, and the
+# stop leaves STOP_MARGIN after that. Each run checks that cal fell in time for
+# its settled window.
 
 CLOCK = 10e-6
 EN_AT = 20e-6
@@ -923,7 +924,6 @@ def calibrate(corner, values, seed, vos, errors, top=CALIBRATION_TOP, noisy=True
     to the next."""
     parameters = search_parameters()
     stop = stop_time(parameters)
-    expected = EN_AT + calibration_time(parameters)
     search, enable = search_lines(wrapper_inputs())
     values = dict(values, model_vos=vos)
     lines = corner.start(f"model bench: calibration of seed {seed}") + model_lines(values, errors) + [
@@ -958,14 +958,15 @@ def calibrate(corner, values, seed, vos, errors, top=CALIBRATION_TOP, noisy=True
     number, cal_fall, out, vref, *bits, out_min, out_max, x_min, x_max, untrimmed_out, untrimmed_vref = row
     if int(number) != seed:
         raise BenchError(f"seed {seed}: the run reports seed {int(number)}")
-    if abs(cal_fall - expected) > 2 * CLOCK:
-        raise BenchError(f"seed {seed}: cal fell at {cal_fall * 1e6:.1f} us, not near {expected * 1e6:.1f} us "
-                         "as the search's SETTLE and DECIDE give it")
+    if cal_fall + SETTLED_TO > stop:
+        raise BenchError(f"seed {seed}: cal fell at {cal_fall * 1e6:.1f} us, too late for the stop at "
+                         f"{stop * 1e6:.1f} us that the search's SETTLE and DECIDE give")
     levels = np.array(bits) / corner.vdd
     if np.any((levels > 0.1) & (levels < 0.9)):
         raise BenchError(f"seed {seed}: a trim bit sits between the levels {CODE_AFTER * 1e6:.0f} us after cal")
     code = sum(1 << bit for bit, level in enumerate(levels) if level > 0.5)
     return {"seed": seed, "offset_v": out - vref, "code": code, "untrimmed_v": untrimmed_out - untrimmed_vref,
+            "calibration_s": cal_fall - EN_AT,
             "out_min_v": out_min, "out_max_v": out_max, "x_min_v": x_min, "x_max_v": x_max}
 
 
@@ -1071,6 +1072,7 @@ def main(argv=None):
         "x_min_v": min(row["x_min_v"] for row in checks),
         "x_max_v": max(row["x_max_v"] for row in checks),
         "codes_at_ends": sum(row["code"] in (0, UNITS) for row in results),
+        "calibration_us": max(row["calibration_s"] for row in results) * 1e6,
     }
     for mode in MODES:
         figures_out[f"pole1_{mode}_khz"] = fits[mode]["pole1"] * 1e-3

@@ -115,26 +115,54 @@ The 30 seeds of trim_range at typical give a sigma of 1.246 mV for the untrimmed
 
 ## Model
 
-`model/kurtrim_amp.va` (compiled by OpenVAF into `build/model/`) stands in for stage 1, stage 2 and the trim DAC in `model/kt_core_model.spice`, while kt_feedback stays the kit's resistors and capacitors and kt_bias stays transistors. kt_switches stays transistors in the bandwidth run, and the 200 calibrations use `model/kt_switches_model.spice`, a small model of the mode switches and the auto-zeroed slicer, which runs a calibration in a third of the time. It holds a tanh pair into two load resistors at a and b with the input offset and the input noise (white and flicker), then a second stage with a dominant pole, a second pole and the zero of its compensation. Its gain falls towards each rail through two walls, with the gain-bandwidth kept, so `out` leaves a rail as fast as the transistors do and never drives x below vss. Each of the 63 DAC units and the half-step unit is an instance of its own, steered into a or b by its bit as the NMOS switch pair does, with its own error. The search stays the SystemVerilog in d_cosim.
+`model/kurtrim_amp.va` (compiled by OpenVAF into `build/model/`) stands in for stage 1, stage 2 and the trim DAC in `model/kt_core_model.spice`, while kt_feedback stays the kit's resistors and capacitors and kt_bias stays transistors. kt_switches stays transistors in the bandwidth run, and the 200 calibrations use `model/kt_switches_model.spice`, a small model of the mode switches and the auto-zeroed slicer, which runs a calibration in a third of the time. The amplifier holds a tanh pair into two load resistors at a and b with the input offset and the input noise (white and flicker), then a second stage with a dominant pole and two pole-zero pairs, behind an output resistance. The switches load `out` differently in amplify and in calibration, so the second stage has one set of gain, poles and zeros for each mode, and `cal` blends their outputs. Its gain falls towards each rail through two walls, with the gain-bandwidth kept, so `out` leaves a rail as fast as the transistors do and never drives x below vss. Each of the 63 DAC units and the half-step unit is an instance of its own, steered into a or b by its bit as the NMOS switch pair does, with its own error. The slicer model trips where `out` crosses vref plus the comparison point that the transistors give after the longest float, plus a kT/C draw of Cs (sqrt(kT/1 pF), 64 uV rms at 27 C) that it holds at every fall of `az`. The search stays the SystemVerilog in d_cosim.
 
-The `model` bench (`model/bench.py`, a signoff command bench) takes every parameter from the transistors at the same corner, through the run's own header and netlist, before it runs the model. The extracted core gives the open-loop gain and its poles, the open-loop transfer through both rails, the input noise as a follower, the trim transfer at all 64 codes and the half-step shift, and two steps through the trip point. Two Monte Carlo netlists at the corner give the spread of the untrimmed offset (50 copies of the two stages' leaf schematics) and of the unit current (200 copies of the unit stack). It then compares model and transistors on the closed-loop bandwidth of the whole circuit, the trim transfer and the settling, and runs 200 calibrations, each in an ngspice run of its own, with the offset and the 64 unit errors drawn from a fixed seed. The first three seeds and the worst one run again with the transistors of kt_switches, and the bench prints how many of them end on another code. Every figure below is from the model unless it says extracted core, and comes from `signoff sim signoff/kurtrim.toml model` at each corner, the same bench that `make check` runs:
+The `model` bench (`model/bench.py`, a signoff command bench) takes every parameter from the transistors at the same corner, through the run's own header and netlist, before it runs the model:
+
+| Parameter | Taken from |
+|---|---|
+| A0, dominant pole and two pole-zero pairs, for each mode | open loop of the extracted core with kt_bias and kt_switches, loaded as in that mode |
+| Output resistance | 1/gm of the stage-2 device that drives `out`, at the operating point of the leaf schematics |
+| Load resistors, and the drain level of the unit spread | levels of a and b at the operating point of the extracted core |
+| Walls and rest level | open-loop transfer of the extracted core through both rails |
+| Input noise | the extracted core as a follower |
+| Bit weights, half-step unit, gm1 and the pair's tail | closed-loop output of the extracted core at all 64 codes and with the half-step unit on |
+| Spread of the untrimmed offset | 200 copies of the whole core from its leaf schematics |
+| Spread of the unit current | 200 copies of the unit stack |
+| Comparison point of the slicer | the slicer deck of the circuit's own sign-off on the extracted core and the transistors of kt_switches |
+
+The open loop is broken at the gate of the inn device, which is driven through 1 F while a 1 GH inductor holds the operating point. In amplify the rest of the inn net keeps S_pd, the 20 pF photodiode and S_fb to the feedback network. In calibration the switches short that net to vref and the slicer sits in auto-zero. The fit matches magnitude and phase from 100 Hz to twice the crossing of the amplify loop, above which a pair of poles near the unity-gain frequency turns the phase faster than the model can follow and neither mode needs it. The model's own output resistance into each mode's load is taken out of the fitted gain first (from a run of the model with its poles moved out of the way), so that the model with its output resistance gives the loaded gain of the transistors. In amplify the feedback network adds a doublet near 40 kHz, and the Miller zero adds a lead near 1 MHz, which is why the model has two pairs.
+
+Each copy of the core for the offset spread has its own kt_bias and bench current, holds the DAC at 100000 and is closed as a follower through its feedback network. The copies run one to an ngspice run, each with its own seed, because the set-up time of the kit's mismatch grows with the square of the devices in a deck. As a check, the bench also runs the whole circuit on the extracted core with the 30 seeds that signoff gives trim_range, and gets the same spread as that row (1.246 mV at typical).
+
+The bench then compares model and transistors on the open-loop gain in both modes, the closed-loop bandwidth of the whole circuit, the trim transfer and a step through the trip point in calibration, and runs 200 calibrations, each in an ngspice run of its own. Each takes the untrimmed offset of one core copy (about the model's systematic offset, in a fixed order), 64 unit errors and its kT/C draws from a fixed seed. The first three seeds and the worst one run again with the transistors of kt_switches, and again with the small model without its kT/C draws, because a transient of the transistors makes no noise. Two project rows hold the difference at every corner, and a goal holds the spread of the model's untrimmed offset within 0.9 to 1.1 of the 30 seeds of trim_range at typical. Every ngspice run that goes in parallel with others has a folder of its own under the bench's folder. The stop time and the d_cosim lines of every calibration deck are set in one place in the bench, from SETTLE and DECIDE of the search and the width of the wrapper's input vector.
+
+Every figure below is from the model unless it says extracted core, and comes from `signoff sim signoff/kurtrim.toml model` at each corner, the same bench that `make check` runs:
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Worst offset after trim, 200 seeds | 0.66 mV | 0.72 mV | 0.66 mV | at most 1 mV |
-| Sigma of the offset after trim | 0.29 mV | 0.30 mV | 0.28 mV | |
-| Bandwidth, model against extracted core | 337.9 / 322.4 kHz | 253.7 / 254.9 kHz | 361.6 / 391.3 kHz | |
-| Bandwidth error | 4.8% | 0.5% | 7.6% | at most 10% |
+| Worst offset after trim, 200 seeds | 0.55 mV | 0.62 mV | 0.55 mV | at most 1 mV |
+| Sigma of the offset after trim | 0.26 mV | 0.27 mV | 0.27 mV | |
+| Sigma of the untrimmed offset, model | 1.27 mV | 1.28 mV | 1.27 mV | 0.9 to 1.1 times trim_range at tt (goal) |
+| Sigma of the untrimmed offset, 200 core copies / 30 seeds of the whole circuit | 1.27 / 1.25 mV | 1.28 / 1.26 mV | 1.27 / 1.24 mV | |
+| Bandwidth, model against extracted core | 333.6 / 322.4 kHz | 264.0 / 254.9 kHz | 403.3 / 391.3 kHz | |
+| Bandwidth error | 3.5% | 3.6% | 3.1% | at most 10% |
+| Open-loop gain, largest gap up to the band's top, amplify / calibration | 0.61 / 0.24 deg | 0.89 / 0.22 deg | 0.48 / 0.22 deg | |
+| Output resistance | 3.2 kOhm | 2.9 kOhm | 3.6 kOhm | |
+| Comparison point of the slicer, extracted core | 0.36 mV | 0.24 mV | 0.66 mV | |
 | Trim transfer, largest gap to the extracted core | 0.03 mV | 0.03 mV | 0.03 mV | |
-| Step through the trip point, extracted core / model | 35.4 / 34.4 us | 40.8 / 40.8 us | 32.6 / 32.5 us | |
-| Seeds that end on another code with the transistors of kt_switches, of 4 | 0 | 0 | 0 | |
+| Step through the trip point, extracted core / model | 25.9 / 25.8 us | 31.7 / 31.4 us | 22.2 / 21.8 us | |
+| Seeds that end on another code with the transistors of kt_switches, of 4 | 0 | 0 | 0 | at most 0 (project row) |
+| Largest change of their trimmed offset | 0.001 mV | 0.001 mV | 0.001 mV | at most 0.1 mV (project row) |
 | Extremes of x in those 4 seeds | -4 mV to 1.03 V | -4 mV to 1.18 V | -5 mV to 0.85 V | |
+
+The bench took 3.3, 3.2 and 3.5 minutes at tt, slow_cold and fast_hot with three workers, against its limit of 20 minutes.
 
 `make stats` runs the same bench at the three corners and draws the histograms of the trimmed offset and of the final codes into `doc/img/model_offset_histogram.png`:
 
 ![200 calibrations of the model](doc/img/model_offset_histogram.png)
 
-A decision about half a step past the trip point, right after one 5 mV on the other side, takes 33 to 41 us on the extracted core, while the search samples 40 us after each code change. A seed near a transition can then end one code off, which is why the worst seed sits above half a step (design review, finding 28).
+A decision about half a step past the trip point, right after one 5 mV on the other side, takes 22 to 32 us on the extracted core in calibration, where `fb` floats and the half-step unit is on, while the search samples 40 us after each code change. A seed near a transition can still end one code off, which is why the worst seed sits above half a step (design review, finding 28).
 
 ## Layout
 
