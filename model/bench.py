@@ -348,7 +348,7 @@ def mode_control(name, levels=False):
     lines = ["op"]
     if levels:
         lines.append("echo levels $&v(xcore.a) $&v(xcore.b) $&v(out)")
-    return lines + ["ac dec 40 100 100meg", f"write {name}.raw v(out) v(gate) v(inn)"]
+    return lines + [f"ac dec 40 {AC_START:g} 100meg", f"write {name}.raw v(out) v(gate) v(inn)"]
 
 
 def open_loop_gain(path, loop=False):
