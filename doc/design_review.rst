@@ -411,21 +411,34 @@ named there, on the extracted core with kt_bias and kt_switches as schematics.
      - The model drew its 200 offsets from a spread 20% narrower than the
        30 whole-circuit seeds.
      - Eroded the trust in offset_after_trim_seeds
-     - See the model notes below this table.
-     - a goal in ``signoff/kurtrim.toml``
+     - Each of the 200 calibrations takes its untrimmed offset from one of
+       200 copies of the whole core from its leaf schematics, each with the
+       DAC at 100000 and a kt_bias and bench current of its own. The model's
+       sigma is 1.27, 1.28 and 1.27 mV at tt, slow_cold and fast_hot against
+       1.25, 1.26 and 1.24 mV from 30 seeds of the whole circuit.
+     - model_untrimmed_sigma and the goal model_spread_agreement (0.9 to
+       1.1 of margin_untrimmed_sigma at tt)
    * - 33
      - Every model calibration used an ideal slicer, and the four seeds
        rerun with the transistor switches were printed but not judged.
      - Hid a failing case
-     - See the model notes below this table.
-     - project rows on the transistor check
+     - The model's slicer trips at vref plus the comparison point that the
+       bench measures on the transistors at the same corner, plus a kT/C
+       draw of Cs held at every fall of ``az``. The four seeds rerun with the
+       transistor switches end on the same code, and their offset moves by
+       0.001 mV at every corner.
+     - switches_code_changes (at most 0) and switches_offset_change_mv (at
+       most 0.1 mV) at every corner
    * - 34
      - The model's second pole and zero were fitted at one frequency on a
        bench that loads the core in neither mode, with the output
        resistance and the unit drain level typed in.
      - Eroded model_bandwidth
-     - See the model notes below this table.
-     - model_bandwidth; ``tests/test_model.py``
+     - The open loop is fitted from 100 Hz to twice the loop crossing in
+       each mode as it is loaded, with a dominant pole and two pole-zero
+       pairs a mode, and the output resistance and the a and b levels come
+       from the operating point. The bandwidth error is 3.5, 3.6 and 3.1%.
+     - model_bandwidth; ``tests/test_model.py`` (fits of known responses)
    * - 35
      - The slicer, drift and trim_range decks ran ``op`` and ``meas`` in
        control loops that reuse vector names, so a failed analysis could
