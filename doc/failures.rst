@@ -278,3 +278,30 @@ driven by the phase of its NMOS, the standby bench at typical still woke in
 standby lets the held node move little. The second slip is kept and aimed at
 the 40 ms standby at 85 C instead, where the held node rises by 193 mV and
 the offset after wake reaches 5.1 mV at fast_hot (long_standby).
+
+Model transients stalled by mode-dependent time constants
+---------------------------------------------------------
+
+The first model with one set of poles for each mode wrote the mode's time
+constants as coefficients on separate ``ddt()`` terms. After each clock edge
+the calibration transients crawled at sub-picosecond steps. The model now has
+one chain a mode with constant coefficients inside a single ``ddt``, and
+``cal`` blends their outputs.
+
+Amplify mode fitted with one pole-zero pair
+-------------------------------------------
+
+Once the model's own output resistance was taken out of the fitted gain, a
+dominant pole, a second pole and one zero missed amplify mode by 8.5 degrees
+in the band, and the bandwidth error rose to 8.8%. A second pole-zero pair,
+for the doublet of the feedback network near 40 kHz and the lead of the
+Miller zero near 1 MHz, brought the error to 3.1 to 3.6%.
+
+Mismatch decks of many core copies
+----------------------------------
+
+The set-up time of the kit's mismatch grows with the square of the devices
+in one deck, so ten leaf cores in one run took 170 s and 2.7 GB. Each of the
+200 core copies now has an ngspice run and a seed of its own. The same copies
+give 1.13 mV of spread under plain ngspice and 1.27 mV under signoff's
+start-up file, so these runs go through signoff's header only.
