@@ -1004,9 +1004,11 @@ def main(argv=None):
         try:
             measured, transistor_codes, copies, gains = characterise(corner, pool)
 
-            # The copies of the whole core draw every source of the offset, and the
-            # whole circuit's seeds only check their spread
-            measured["untrimmed_sigma_v"] = measured["copies_sigma_v"]
+            # The copies of the leaf cores give the draws, scaled to the spread of
+            # the whole circuit on the extracted core at this corner. The two
+            # spreads agreed within 2% on one draw and differed by 13% once new
+            # devices reordered the draw, which is what 30 seeds can tell apart.
+            measured["untrimmed_sigma_v"] = measured["circuit_sigma_v"]
 
             fits = fit_model(corner, measured, gains)
             values = model_values(measured, fits=fits)
