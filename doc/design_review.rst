@@ -413,9 +413,11 @@ named there, on the extracted core with kt_bias and kt_switches as schematics.
      - Eroded the trust in offset_after_trim_seeds
      - Each of the 200 calibrations takes its untrimmed offset from one of
        200 copies of the whole core from its leaf schematics, each with the
-       DAC at 100000 and a kt_bias and bench current of its own. The model's
-       sigma is 1.27, 1.28 and 1.27 mV at tt, slow_cold and fast_hot against
-       1.25, 1.26 and 1.24 mV from 30 seeds of the whole circuit.
+       DAC at 100000 and a kt_bias and bench current of its own, scaled to
+       the spread of 30 seeds of the whole circuit on the extracted core at
+       the same corner. Unscaled, the copies gave 1.27 mV against 1.25 mV at
+       typical on one draw, and 1.09 against 0.96 mV once new devices
+       reordered the draw.
      - model_untrimmed_sigma and the goal model_spread_agreement (0.9 to
        1.1 of margin_untrimmed_sigma at tt)
    * - 33

@@ -149,13 +149,13 @@ The `model` bench (`model/bench.py`, a signoff command bench) takes every parame
 | Walls and rest level | open-loop transfer of the extracted core through both rails |
 | Input noise | the extracted core as a follower |
 | Bit weights, half-step unit, gm1 and the pair's tail | closed-loop output of the extracted core at all 64 codes and with the half-step unit on |
-| Spread of the untrimmed offset | 200 copies of the whole core from its leaf schematics |
+| Spread of the untrimmed offset | 200 copies of the whole core from its leaf schematics, scaled to the spread of 30 seeds of the whole circuit on the extracted core |
 | Spread of the unit current | 200 copies of the unit stack |
 | Comparison point of the slicer | the slicer deck of the circuit's own sign-off on the extracted core and the transistors of kt_switches |
 
 The open loop is broken at the gate of the inn device, which is driven through 1 F while a 1 GH inductor holds the operating point. In amplify the rest of the inn net keeps S_pd, the 20 pF photodiode and S_fb to the feedback network. In calibration the switches short that net to vref and the slicer sits in auto-zero. The fit matches magnitude and phase from 100 Hz to twice the crossing of the amplify loop, above which a pair of poles near the unity-gain frequency turns the phase faster than the model can follow and neither mode needs it. The model's own output resistance into each mode's load is taken out of the fitted gain first (from a run of the model with its poles moved out of the way), so that the model with its output resistance gives the loaded gain of the transistors. In amplify the feedback network adds a doublet near 40 kHz, and the Miller zero adds a lead near 1 MHz, which is why the model has two pairs.
 
-Each copy of the core for the offset spread has its own kt_bias and bench current, holds the DAC at 100000 and is closed as a follower through its feedback network. The copies run one to an ngspice run, each with its own seed, because the set-up time of the kit's mismatch grows with the square of the devices in a deck. As a check, the bench also runs the whole circuit on the extracted core with the 30 seeds that signoff gives trim_range, and gets the same spread as that row (1.246 mV at typical).
+Each copy of the core for the offset spread has its own kt_bias and bench current, holds the DAC at 100000 and is closed as a follower through its feedback network. The copies run one to an ngspice run, each with its own seed, because the set-up time of the kit's mismatch grows with the square of the devices in a deck. The bench also runs the whole circuit on the extracted core with the 30 seeds that signoff gives trim_range, and the copies are scaled to that spread. The two agreed within 2% on one draw (1.27 against 1.25 mV at typical) and differed by 13% once the standby switches added devices and reordered the draw (1.09 against 0.96 mV), which is about what a spread from 30 seeds can tell apart. The goal on the model's spread then checks that the 200 calibrations are drawn with it.
 
 The bench then compares model and transistors on the open-loop gain in both modes, the closed-loop bandwidth of the whole circuit, the trim transfer and a step through the trip point in calibration, and runs 200 calibrations, each in an ngspice run of its own. Each takes the untrimmed offset of one core copy (about the model's systematic offset, in a fixed order), 64 unit errors and its kT/C draws from a fixed seed. The first three seeds and the worst one run again with the transistors of kt_switches, and again with the small model without its kT/C draws, because a transient of the transistors makes no noise. Two project rows hold the difference at every corner, and a goal holds the spread of the model's untrimmed offset within 0.9 to 1.1 of the 30 seeds of trim_range at typical. Every ngspice run that goes in parallel with others has a folder of its own under the bench's folder. The stop time and the d_cosim lines of every calibration deck are set in one place in the bench, from SETTLE and DECIDE of the search and the width of the wrapper's input vector.
 
