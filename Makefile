@@ -67,10 +67,20 @@ demo: all layout build/python.stamp
 test: all build/python.stamp
 	python3 -m pytest -q tests
 
+# The three sign-off runs go side by side, because the long benches of one
+# leave cores idle that the others fill. Each log is printed once its run ends.
+SIGNOFF_CONFIGS := kurtrim kt_core crossings
 check: test layout
-	signoff run signoff/kurtrim.toml
-	signoff run signoff/kt_core.toml
-	signoff run signoff/crossings.toml
+	@mkdir -p build/signoff
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/signoff/$$config.log 2>&1 & echo $$! > build/signoff/$$config.pid; \
+	done; \
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  wait $$(cat build/signoff/$$config.pid) || status=1; \
+	  echo "signoff run signoff/$$config.toml"; cat build/signoff/$$config.log; \
+	done; \
+	exit $$status
 
 # the crossing table of doc/crossings.rst
 crossings: all layout build/python.stamp
