@@ -455,6 +455,10 @@ def levenberg_marquardt(residual, theta, low, high, iterations=300):
     return theta, error
 
 
+# relative distance at which a pole and a zero cancel
+CANCEL = 1e-6
+
+
 def fit_open_loop(frequency, gain, top=None):
     """A0, the dominant pole and two pole-zero pairs that fit the open-loop gain, magnitude and phase, from
     the start of the sweep to the top of the band or the unity-gain frequency. Levenberg-Marquardt on their
@@ -487,9 +491,19 @@ def fit_open_loop(frequency, gain, top=None):
         if best is None or error @ error < best[1] @ best[1]:
             best = (theta, error)
 
-    # pairs in the order of their poles
+    # A pole that lands on a zero of another pair cancels it, so the same gain
+    # can come out paired two ways. Cancelled ones become a pair of their own,
+    # and the rest are paired in order, so the pairs do not depend on the path
+    # that the solver took.
     a0, pole1, *pairs = (float(value) for value in np.exp(best[0]))
-    pairs = sorted(zip(pairs[0::2], pairs[1::2]))
+    poles, zeros, cancelled = sorted(pairs[0::2]), sorted(pairs[1::2]), []
+    for pole in list(poles):
+        match = next((zero for zero in zeros if abs(zero - pole) <= CANCEL * pole), None)
+        if match is not None:
+            poles.remove(pole)
+            zeros.remove(match)
+            cancelled.append(pole)
+    pairs = sorted(list(zip(poles, zeros)) + [(pole, pole) for pole in cancelled])
     half = len(best[1]) // 2
     fit = {"a0": a0, "pole1": pole1, "top_hz": top,
            "error_db": float(np.max(np.abs(best[1][:half]))) * 20 / math.log(10),
