@@ -308,11 +308,7 @@ def system_figures(time, signals):
     if supply <= 0:
         raise MeasureError(f"the supply current comes out negative ({supply * 1e6:.4g} uA), so vvdd sinks current")
 
-    step = (time_mean(time, signals["out"], *lit, "pulse")
-            - time_mean(time, signals["out"], *quiet, "pre-pulse"))
-    current = (time_mean(time, signals["ipd"], *lit, "pulse")
-               - time_mean(time, signals["ipd"], *quiet, "pre-pulse"))
-    gain = step / current
+    gain = pulse_gain(time, signals["out"], signals["ipd"], quiet, lit)
     if gain <= 0:
         raise MeasureError(f"the pulse transimpedance comes out negative ({gain / 1e3:.4g} kOhm)")
 

@@ -188,7 +188,7 @@ A decision about half a step past the trip point, right after one 5 mV on the ot
 
 ## Layout
 
-kt_core is drawn by `layout/kt_core.tcl`, a Magic script that places the kit's own device generators and draws every wire itself (`make layout`, into `build/layout/`). It is 155,934 um2 (about 708 by 220 um). The stage-1 pair is a common centroid of two pieces a side with dummies, RL a and b are interdigitated with end dummies, the stage-2 pair is a two-row common centroid whose dummies tie its n-well to vdd, and the lvt mirror is A B B A with end dummies. The 64 DAC unit stacks sit in an array inside a ring of dummy units, with bits 1 to 5 centred on the array. Cc and Cf are arrays of MIM units and Rf is six segments with end dummies. The routing of a and b is not symmetric (about 0.4 and 0.46 pF), which does not move the static offset.
+kt_core is drawn by `layout/kt_core.tcl`, a Magic script that places the kit's own device generators and draws every wire itself (`make layout`, into `build/layout/`). It is 159,821 um2 (about 724 by 221 um). The stage-1 pair is a common centroid of two pieces a side with dummies, RL a and b are interdigitated with end dummies, the stage-2 pair is a two-row common centroid whose dummies tie its n-well to vdd, and the lvt mirror is A B B A with end dummies. The 64 DAC unit stacks sit in an array inside a ring of dummy units, with bits 1 to 5 centred on the array. Cc and Cf are arrays of MIM units and Rf is six segments with end dummies. The steering gates of the DAC are NOR gates of the inverted bit and `on`, so both switches of every bit and of the half-step unit open in standby. The routing of a and b is not symmetric (about 0.4 and 0.46 pF), which does not move the static offset.
 
 ![kt_core layout](doc/img/kt_core_layout.png)
 
@@ -208,6 +208,8 @@ Each sign-off run applies its planted faults to a copy of the project, as patche
 | half_unit_to_bit0 | the half-step unit's stack wired to bit 0's drain, in the DAC schematic and the drawn array | kurtrim | offset_after_trim_seeds (the model takes the transfer from the extracted core) |
 | bit_kept_when_high | the search keeps a trial bit when the synchronised `cmp` is high | kurtrim | logic_bench |
 | dac_steering_to_a | every b-side steering switch of the DAC drawn onto a | kt_core | LVS |
+| dac_bias_off | the gate of the DAC reference sink in kt_bias tied to vss, so the trim DAC carries almost nothing | kurtrim | offset_after_trim (4 mV planted stays untrimmed) |
+| hold_wrong_phase | the PMOS of the vbdac hold switch driven by the phase of its NMOS, so the held bias is tied to the idle reference in standby | kurtrim | standby_offset |
 
 ## Using it
 
