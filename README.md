@@ -75,33 +75,40 @@ The slicer is an inverter whose input x is coupled to a plate through a 1 pF Cs.
 
 ## Results
 
-The sign-off figures come from `make check`, whose run `signoff run signoff/kurtrim.toml` simulates kt_core from its Magic extraction (capacitance only) and kt_bias and kt_switches from their schematics with estimated wire loads. Its table is written to `build/signoff/kurtrim/spec/table.md`. signoff labels these rows "on the schematic" because two blocks are still schematics, while each run's `cells.spice` holds kt_core as extracted by Magic. The schematic column comes from `signoff sim signoff/kurtrim.toml tia_ac tia_noise tia_loop system trim_ends linear_range --schematic`, run on the same sources. The model rows come from the model and are given in the Model section. Rows with seeds give the worst of the fixed-seed mismatch runs.
+The sign-off figures come from `make check` on a clean clone, whose run `signoff run signoff/kurtrim.toml` simulates kt_core from its Magic extraction (capacitance only) and kt_bias and kt_switches from their schematics with estimated wire loads. Its table is written to `build/signoff/kurtrim/spec/table.md`. signoff labels these rows "on the schematic" because two blocks are still schematics, while each run's `cells.spice` holds kt_core as extracted by Magic. The model rows come from the model and are given in the Model section. Rows with seeds give the worst of the fixed-seed mismatch runs, and rows that plant an offset give the worst of both signs.
 
-| Row | Limit | tt sch | tt ext | slow_cold sch | slow_cold ext | fast_hot sch | fast_hot ext |
-|---|---|---|---|---|---|---|---|
-| Transimpedance at 1 kHz | 150 to 250 kOhm | 195.3 | 195.3 | 216.8 | 216.8 | 172.7 | 172.7 |
-| -3 dB bandwidth | at least 150 kHz | 334 | 322 | 265 | 255 | 404 | 391 |
-| Input noise, 100 Hz to 100 kHz, worst of three codes | at most 250 pA rms | 109.7 | 109.8 | 94.8 | 94.9 | 128.8 | 129.0 |
-| Input noise at typical (stretch) | at most 130 pA rms | 109.7 | 109.8 | | | | |
-| Phase margin | at least 50 deg | 70.2 | 69.9 | 83.4 | 82.6 | 58.7 | 58.6 |
-| Trim range up, 30 seeds | at least 20 mV | | 25.0 | | 21.8 | | 27.4 |
-| Trim range down, 30 seeds | at least 20 mV | | 25.8 | | 22.4 | | 28.3 |
-| Calibration time, 3 seeds | at most 1000 us | 855 | 855 | 855 | 855 | 855 | 855 |
-| Output offset after trim, 3 seeds | at most 1 mV | 0.29 | 0.34 | 0.40 | 0.35 | 0.14 | 0.40 |
-| Pulse transimpedance after calibration | 150 to 250 kOhm | 195.7 | 195.7 | 217.3 | 217.3 | 172.9 | 173.0 |
-| Supply current after calibration | at most 250 uA | 108.2 | 108.4 | | | | |
-| Offset at -20 and 85 C after a trim at 27 C, 30 seeds (stretch) | at most 1.5 mV | | 0.73 | | | | |
-| Offset after trim from +15 and -15 mV planted (project row) | at most 1 mV | 0.53 | 0.56 | 0.41 | 0.42 | 0.10 | 0.13 |
-| Slicer comparison point against vref (project row) | within 5 mV | | 0.36 | | 0.24 | | 0.66 |
-| Slicer comparison point, 5 seeds (project row) | within 5 mV | | | | | | 0.72 |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Transimpedance at 1 kHz | 150 to 250 kOhm | 195.3 | 216.8 | 172.7 |
+| -3 dB bandwidth | at least 150 kHz | 322 | 255 | 391 |
+| Input noise, 100 Hz to 100 kHz, worst of three codes | at most 250 pA rms | 109.8 | 94.9 | 129.2 |
+| Input noise at typical (stretch) | at most 130 pA rms | 109.8 |  |  |
+| Phase margin | at least 50 deg | 69.9 | 82.6 | 58.6 |
+| Trim range up, 30 seeds | at least 20 mV | 25.0 | 21.8 | 28.4 |
+| Trim range down, 30 seeds | at least 20 mV | 25.8 | 22.5 | 29.3 |
+| Calibration time, 3 seeds | at most 1000 us | 735 | 735 | 735 |
+| Output offset after trim, 4 mV planted, 3 seeds | at most 1 mV | 0.28 | 0.36 | 0.47 |
+| Pulse transimpedance after calibration | 150 to 250 kOhm | 195.7 | 217.3 | 173.0 |
+| Supply current after calibration | at most 250 uA | 108.4 |  |  |
+| Offset at -20 and 85 C after a trim at 27 C, 30 seeds (stretch) | at most 1.5 mV | 0.58 |  |  |
+| Offset after trim from +15 and -15 mV planted (project row) | at most 1 mV | 0.27 | 0.30 | 0.36 |
+| The same in steps of the final code (project row) | at most 0.65 | 0.33 | 0.42 | 0.39 |
+| Code change to sample over the slowest crossing of vref (project row) | at least 1.5 | 2.50 | 1.90 | 3.11 |
+| Slicer comparison point against vref (project row) | within 5 mV | 0.36 | 0.24 | 0.66 |
+| Slicer comparison point, 5 seeds (project row) | within 5 mV |  |  | 0.78 |
+| Wake time, on to done with out settled (project row) | at most 50 us | 20.0 | 20.0 | 20.0 |
+| Offset after wake, 15 mV planted (project row) | at most 1 mV | 0.12 | 0.30 | 0.36 |
+| Pulse transimpedance change across standby (project row) | at most 1% | 0.000 | 0.001 | 0.001 |
+| Offset after a 40 ms standby at 85 C (project row) | at most 1 mV |  |  | 0.32 |
+| Supply current in standby (project row) | at most 1 uA | 0.0050 |  |  |
 
-The drift row is stated at typical only. Its bench also runs at the other two corners outside CI (`signoff sim signoff/kurtrim.toml drift --corner slow_cold,fast_hot --samples 0`, extracted core, no mismatch): 0.38 mV at slow_cold and 0.47 mV at fast_hot.
+The drift row is stated at typical only. Its bench also runs at the other two corners outside CI (`signoff sim signoff/kurtrim.toml drift --corner slow_cold,fast_hot --samples 0`, extracted core, no mismatch): 0.38 mV at slow_cold and 0.48 mV at fast_hot. The figure is the larger offset at -20 and 85 C, referred to vref; its move from the 27 C offset, printed as change_mv, is 0.08 and 0.11 mV there.
 
 kt_core alone, closed through its feedback network, is signed off as a drawn block by `signoff run signoff/kt_core.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and a transimpedance of 194.6, 215.6 and 172.1 kOhm at tt, slow_cold and fast_hot on the extracted layout.
 
-The trim search itself is judged by the logic bench, `benches/logic/run_logic.py`, which runs two Icarus testbenches. Both take SETTLE, DECIDE and WAKE from the design, and `--parameter DECIDE=12` runs them with another value. The first drives kurtrim_sar from a comparator model of the amplifier that answers for the code of DECIDE - 2 clocks earlier and is wrong during auto-zero and until the slicer has settled. It runs every code, every transition exactly and a 1/64 step either side, offsets beyond both ends, `en` dropped at each clock of a search and after it, the clock stopped high or low in each phase of the search, and `sleep` raised at every clock of a search and after it for one clock and for 25, or high from before the release and dropped at every clock. It checks the end code against the ideal, the timing of `cal`, `az`, `on` and `done` (with `done` exactly WAKE clocks after `on` rises), that the code is kept through standby, that `az` falls four clocks before each decision edge and implies `cal`, and that the code stays put for at least DECIDE - 2 clocks before every sample that a decision uses. The second counts output bits that are X or Z from the first assertion of `en`, while `cmp` is X whenever the search must not use it (outside 0.1 us around its sampling edge) and `sleep` is X through each search up to its last two clocks. The runner fails when the second test completes fewer searches or takes fewer samples than it plans. `signoff sim signoff/kurtrim.toml logic --corner tt` gives 0 failures over 693 searches (106 standbys, 100 wakes), 0 unknown output bits in 733 samples, and 857.5 us from `en` to `done` at the latest phase of `en` against the clock.
+The trim search itself is judged by the logic bench, `benches/logic/run_logic.py`, which runs two Icarus testbenches. Both take SETTLE, DECIDE and WAKE from the design, and `--parameter DECIDE=12` runs them with another value. The first drives kurtrim_sar from a comparator model of the amplifier that answers for the code of DECIDE - 2 clocks earlier and is wrong during auto-zero and until the slicer has settled. It runs every code, every transition exactly and a 1/64 step either side, offsets beyond both ends, `en` dropped at each clock of a search and after it, the clock stopped high or low in each phase of the search, and `sleep` raised at every clock of a search and after it for one clock and for 25, or high from before the release and dropped at every clock. It checks the end code against the ideal, the timing of `cal`, `az`, `on` and `done` (with `done` exactly WAKE clocks after `on` rises), that the code is kept through standby, that `az` falls four clocks before each decision edge and implies `cal`, and that the code stays put for at least DECIDE - 2 clocks before every sample that a decision uses. The second counts output bits that are X or Z from the first assertion of `en`, while `cmp` is X whenever the search must not use it (outside 0.1 us around its sampling edge) and `sleep` is X through each search up to its last two clocks. The runner fails when the second test completes fewer searches or takes fewer samples than it plans. The logic bench of `make check` gives 0 failures over 645 searches (106 standbys, 100 wakes), 0 unknown output bits in 661 samples of 4 completed searches, and 737.5 us from `en` to `done` at the latest phase of `en` against the clock.
 
-The flow bench, `flow/run_flow.py`, takes kurtrim_sar through the stock ORFS flow on sky130hd with slow and fast corners, a 5% derate and a hold margin of 0.1 ns, then times the routed block in OpenROAD with one corner's slack at a time. The clock is constrained at its real 10 us period, so register paths have microseconds of slack, and the setup figure is set by the 2 ns bound that the SDC puts on the asynchronous inputs `cmp`, `en` and `sleep` up to their synchronisers. `signoff sim signoff/kurtrim.toml flow --corner tt` gives a worst setup slack of 1.39 ns at the slow corner, a worst hold slack of 0.093 ns at the fast corner (a removal check of the reset), and no routing, antenna or DRC violation, on 150 cells in a 60 by 60 um die.
+The flow bench, `flow/run_flow.py`, takes kurtrim_sar through the stock ORFS flow on sky130hd with slow and fast corners, a 5% derate and a hold margin of 0.1 ns, then times the routed block in OpenROAD with one corner's slack at a time. The clock is constrained at its real 10 us period, so register paths have microseconds of slack, and the setup figure is set by the 2 ns bound that the SDC puts on the asynchronous inputs `cmp`, `en` and `sleep` up to their synchronisers. The flow bench of `make check` gives a worst setup slack of 1.40 ns at the slow corner, a worst hold slack of 0.105 ns at the fast corner (a removal check of the reset), and no routing, antenna or DRC violation, in a 60 by 60 um die.
 
 The same rows and the design margins also run at seven crossings of the specification's ranges (`signoff/crossings.toml`, see `doc/crossings.rst`), where every row is met.
 
@@ -115,8 +122,8 @@ The design margins are printed by the same run and gate nothing (stretch rows, f
 | Stage-2 tail Vsd | at least 0.3 V | 0.71 | 0.40 | 1.04 | 0.36 (sf_1v62_cold_rhigh) |
 | Stage-2 mirror side Vsd - Vdsat | at least 0.1 V | 0.42 | 0.53 | 0.29 | 0.19 (fs_1v98_hot_rlow) |
 | Stage-2 `out` side Vsd - Vdsat | at least 0.1 V | 0.46 | 0.61 | 0.29 | 0.23 (ff_1v62_hot_rlow) |
-| Untrimmed offset, sigma of 30 seeds | at most 1.4 mV | 1.25 | | | |
-| Photocurrent at 1% compression (aim) | at least 2 uA | 2.58 | 3.07 | 1.75 | 1.34 (ff_1v62_hot_rlow) |
+| Untrimmed offset, sigma of 30 seeds | at most 1.4 mV | 0.96 | | | |
+| Photocurrent at 1% compression (aim) | at least 2 uA | 2.58 | 3.07 | 1.76 | 1.34 (ff_1v62_hot_rlow) |
 
 The linear range is limited by the stage-2 headroom at the hot corners with a fast PMOS. The 1 uA pulse of the whole-circuit bench stays within it at every corner and crossing, and a wider range waits for a change of topology or the ambient-light DAC.
 
@@ -133,7 +140,7 @@ The linear range is limited by the stage-2 headroom at the hot corners with a fa
 | Total | 1.120 mV | 1.115 mV | 1.126 mV | 1.4 mV |
 | Trim step 2 Iu / gm1 | 0.818 mV | 0.713 mV | 0.925 mV | 0.69 to 0.98 mV |
 
-The 30 seeds of trim_range at typical give a sigma of 1.246 mV for the untrimmed offset on the extracted core, a ratio of 1.113 to the budget's total (budget bench 1.1196 mV). The sign-off run holds that ratio between 1/1.5 and 1.5 as a goal.
+The 30 seeds of trim_range at typical give a sigma of 0.964 mV for the untrimmed offset on the extracted core, a ratio of 0.861 to the budget's total (budget bench 1.1196 mV). It was 1.246 mV before the standby switches added devices and so reordered the mismatch draw, which shows how far a spread from 30 seeds moves on its own. The sign-off run holds that ratio between 1/1.5 and 1.5 as a goal.
 
 ## Model
 
@@ -163,10 +170,10 @@ Every figure below is from the model unless it says extracted core, and comes fr
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Worst offset after trim, 200 seeds | 0.55 mV | 0.62 mV | 0.55 mV | at most 1 mV |
-| Sigma of the offset after trim | 0.26 mV | 0.27 mV | 0.27 mV | |
-| Sigma of the untrimmed offset, model | 1.27 mV | 1.28 mV | 1.27 mV | 0.9 to 1.1 times trim_range at tt (goal) |
-| Sigma of the untrimmed offset, 200 core copies / 30 seeds of the whole circuit | 1.27 / 1.25 mV | 1.28 / 1.26 mV | 1.27 / 1.24 mV | |
+| Worst offset after trim, 200 seeds | 0.45 mV | 0.41 mV | 0.48 mV | at most 1 mV |
+| Sigma of the offset after trim | 0.23 mV | 0.21 mV | 0.27 mV | |
+| Sigma of the untrimmed offset, model | 0.96 mV | 0.97 mV | 0.96 mV | 0.9 to 1.1 times trim_range at tt (goal) |
+| Sigma of the untrimmed offset, 200 core copies before scaling / 30 seeds of the whole circuit | 1.09 / 0.96 mV | 1.10 / 0.97 mV | 1.09 / 0.97 mV | |
 | Bandwidth, model against extracted core | 333.6 / 322.4 kHz | 264.0 / 254.9 kHz | 403.3 / 391.3 kHz | |
 | Bandwidth error | 3.5% | 3.6% | 3.1% | at most 10% |
 | Open-loop gain, largest gap up to the band's top, amplify / calibration | 0.61 / 0.24 deg | 0.89 / 0.22 deg | 0.48 / 0.22 deg | |
@@ -176,7 +183,7 @@ Every figure below is from the model unless it says extracted core, and comes fr
 | Step through the trip point, extracted core / model | 25.9 / 25.8 us | 31.7 / 31.4 us | 22.2 / 21.8 us | |
 | Seeds that end on another code with the transistors of kt_switches, of 4 | 0 | 0 | 0 | at most 0 (project row) |
 | Largest change of their trimmed offset | 0.001 mV | 0.001 mV | 0.001 mV | at most 0.1 mV (project row) |
-| Extremes of x in those 4 seeds | -4 mV to 1.03 V | -4 mV to 1.18 V | -5 mV to 0.85 V | |
+| Extremes of x in those 4 seeds | -4 mV to 1.03 V | -6 mV to 1.18 V | -6 mV to 0.85 V | |
 
 The bench took 3.3, 3.2 and 3.5 minutes at tt, slow_cold and fast_hot with three workers, against its limit of 20 minutes.
 
