@@ -234,7 +234,7 @@ make stats      # the model's 200 calibrations at the three corners, and doc/img
 make datasheet  # the tables and curves of doc/datasheet.rst from the runs of make check, which are made first if missing
 ```
 
-They install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`. A whole `make check` took about 22 minutes on 8 cores here.
+They install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what the project uses, calls `make check` and prints `signoff/pending`. `make check` runs the three sign-off configurations side by side. A whole `.ci/run` on a clean clone took 58 minutes on 8 cores here, about 6.3 CPU hours, over the 30 minutes that CI aims at. The kurtrim run spends 40 minutes on its rows, most of them waiting on the model bench (200 core copies, 30 extracted seeds of the whole circuit and 200 calibrations at each corner) and the 40 ms standby, and 17 minutes on its faults.
 
 ## Layout of the repository
 
