@@ -191,7 +191,7 @@ The bench took 3.3, 3.2 and 3.5 minutes at tt, slow_cold and fast_hot with three
 
 ![200 calibrations of the model](doc/img/model_offset_histogram.png)
 
-A decision about half a step past the trip point, right after one 5 mV on the other side, takes 22 to 32 us on the extracted core in calibration, where `fb` floats and the half-step unit is on, while the search samples 70 us after each code change. The worst seed still sits a little above half a step (0.45, 0.41 and 0.48 mV against half steps of 0.41, 0.36 and 0.47 mV), which the units' own errors, the slicer's comparison point and its kT/C draw account for (design review, findings 28 and 30).
+A decision about half a step past the trip point, right after one 5 mV on the other side, takes 22 to 32 us on the extracted core in calibration, where `fb` floats and the half-step unit is on, while the search samples 70 us after each code change. The worst seed still sits a little above half a step (0.45, 0.41 and 0.48 mV against half steps of 0.41, 0.36 and 0.47 mV). The model draws each unit's own error, the slicer's comparison point and a kT/C term, and any of them can move a seed that sits near a transition (design review, findings 28 and 30).
 
 ## Layout
 
