@@ -283,6 +283,14 @@ def photocurrent_pulse(time, current, after):
     return start, end
 
 
+def transient_time(time):
+    """The time axis of a transient as floats, which must have two points and never run back."""
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("the time axis is not increasing")
+    return time
+
+
 def system_figures(time, signals):
     """Calibration, offset, pulse gain and supply current of the whole circuit.
 
@@ -291,9 +299,7 @@ def system_figures(time, signals):
     after the pulse to move the code one step up (down from 111111), so
     that the offset can be given in steps of the final code.
     """
-    time = np.asarray(time, dtype=float)
-    if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError("the time axis is not increasing")
+    time = transient_time(time)
 
     enable, high = logic_rise(time, signals["en"], "en")
     done, _ = logic_rise(time, signals["done"], "done", after=enable)
@@ -361,9 +367,7 @@ def standby_figures(time, signals):
     holds en, on, done, out, vref, supply (the branch current of vvdd) and
     ipd (the photocurrent).
     """
-    time = np.asarray(time, dtype=float)
-    if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError("the time axis is not increasing")
+    time = transient_time(time)
 
     enable, high = logic_rise(time, signals["en"], "en")
     done, _ = logic_rise(time, signals["done"], "done", after=enable)
