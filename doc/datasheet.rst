@@ -21,8 +21,9 @@ with a 3 pF MIM capacitor. The trim DAC has 63 unit current sources, each
 steered into a or b by its bit, and a half-step unit that is steered into b
 during calibration and dumped to vss afterwards. kt_bias makes the tail bias
 and the filtered DAC bias from the 10 uA bench current. While ``on`` is low
-it parks the tail mirror at its rail and holds the DAC bias on its filter
-capacitor. kt_switches holds the mode switches and
+it parks the tail mirror at its rail, holds the DAC bias on its filter
+capacitor, and sinks the bench current to vss, so the 10 uA keeps flowing.
+kt_switches holds the mode switches and
 the slicer, an inverter whose input is coupled through a 1 pF capacitor and
 which is followed by a replica of itself. The search, kurtrim_sar, is a
 SystemVerilog block that is placed and routed with the sky130hd standard cells.

@@ -505,3 +505,11 @@ named there, on the extracted core with kt_bias and kt_switches as schematics.
        with the ambient-light DAC and the gain settings.
      - the system bench at fast_hot and the hot crossings, once those
        blocks exist; both stand in ``signoff/pending``
+   * - 42
+     - Supply figures counted vdd alone, unsaid; kt_bias sinks the 10 uA
+       bench current in standby, so a frame budget from them was ninefold
+       low.
+     - Documents only
+     - Each supply figure says vdd alone; the frame average adds the bench
+       current.
+     - tests/test_datasheet.py (frame text)

@@ -253,7 +253,9 @@ def test_frame_average_current(tmp_path):
     # four windows of 100 us, each after a 20 us wake at tt, in a 40 ms frame
     assert result["duty_pct"] == pytest.approx(1.2)
     assert result["average_ua"] == pytest.approx((108.4 * 480e-6 + 0.005 * (40e-3 - 480e-6)) / 40e-3)
-    assert "1.2% of the time" in datasheet.frame_text(runs["kurtrim"])
+    text = datasheet.frame_text(runs["kurtrim"])
+    assert "1.2% of the time" in text
+    assert "uA from vdd on average at tt, and the 10 uA bench current flows throughout the frame" in text
 
     values = [value for value in CORNER_VALUES if not value.startswith("standby_current")]
     (tmp_path / "no_standby").mkdir()

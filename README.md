@@ -89,7 +89,7 @@ The sign-off figures come from `make check` on a clean clone, whose run `signoff
 | Calibration time, 3 seeds | at most 1000 us | 735 | 735 | 735 |
 | Output offset after trim, 4 mV planted, 3 seeds | at most 1 mV | 0.28 | 0.36 | 0.47 |
 | Pulse transimpedance after calibration | 150 to 250 kOhm | 195.7 | 217.3 | 173.0 |
-| Supply current after calibration | at most 250 uA | 108.4 |  |  |
+| Supply current from vdd after calibration, without the 10 uA bench current | at most 250 uA | 108.4 |  |  |
 | Offset at -20 and 85 C after a trim at 27 C, 30 seeds (stretch) | at most 1.5 mV | 0.58 |  |  |
 | Offset after trim from +15 and -15 mV planted (project row) | at most 1 mV | 0.27 | 0.30 | 0.36 |
 | The same in steps of the final code (project row) | at most 0.65 | 0.33 | 0.42 | 0.39 |
@@ -100,7 +100,7 @@ The sign-off figures come from `make check` on a clean clone, whose run `signoff
 | Offset after wake, 15 mV planted (project row) | at most 1 mV | 0.12 | 0.30 | 0.36 |
 | Pulse transimpedance change across standby (project row) | at most 1% | 0.000 | 0.001 | 0.001 |
 | Offset after a 40 ms standby at 85 C (project row) | at most 1 mV |  |  | 0.32 |
-| Supply current in standby (project row) | at most 1 uA | 0.0050 |  |  |
+| Supply current from vdd in standby, without the 10 uA bench current (project row) | at most 1 uA | 0.0050 |  |  |
 
 The drift row is stated at typical only. Its bench also runs at the other two corners outside CI (`signoff sim signoff/kurtrim.toml drift --corner slow_cold,fast_hot --samples 0`, extracted core, no mismatch): 0.38 mV at slow_cold and 0.48 mV at fast_hot. The figure is the larger offset at -20 and 85 C, referred to vref; its move from the 27 C offset, printed as change_mv, is 0.08 and 0.11 mV there.
 
