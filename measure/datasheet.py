@@ -62,6 +62,9 @@ def line(label, corners_row, crossings_row=None):
     return Line(label, rows)
 
 
+# The bench current of the operating conditions, into ibias; the supply rows count vdd alone
+BENCH_CURRENT_UA = 10
+
 # datasheet rows by table, each naming its row in the corner run and in the crossing run
 AMPLIFIER = [
     line("Transimpedance at 1 kHz", "transimpedance", "transimpedance"),
@@ -71,8 +74,8 @@ AMPLIFIER = [
     line("Phase margin of the closed loop", "phase_margin", "phase_margin"),
     line("Transimpedance of a 1 uA pulse after calibration", "function_corners", "function_crossings"),
     line("Photocurrent at 1% compression of the transimpedance (aim)", "linear_range", "linear_range"),
-    line("Supply current from vdd after calibration, without the 10 uA bench current, no photocurrent",
-         "supply_current"),
+    line(f"Supply current from vdd after calibration, without the {BENCH_CURRENT_UA:g} uA bench current, "
+         "no photocurrent", "supply_current"),
 ]
 
 TRIM = [
@@ -94,7 +97,7 @@ STANDBY = [
     line("Output offset after wake, 15 mV planted", "wake_offset"),
     line("Change of the pulse transimpedance across a standby", "wake_pulse"),
     line("Output offset after a 40 ms standby at 85 C", "standby_offset"),
-    line("Supply current from vdd in standby, without the 10 uA bench current", "standby_current"),
+    line(f"Supply current from vdd in standby, without the {BENCH_CURRENT_UA:g} uA bench current", "standby_current"),
 ]
 
 # A PPG frame of 25 Hz with four LED windows of 100 us, each after its own wake
@@ -353,7 +356,8 @@ def frame_text(run):
     return (f"At a frame of {1 / FRAME_S:g} Hz with {WINDOWS} windows of {WINDOW_S * 1e6:g} us, each after "
             f"its own wake of {number(figures['wake_us'])} us, the receiver is awake "
             f"{number(figures['duty_pct'])}% of the time and draws {number(figures['average_ua'])} uA from "
-            f"vdd on average at tt, and the 10 uA bench current flows throughout the frame on top of that. "
+            f"vdd on average at tt, and the {BENCH_CURRENT_UA:g} uA bench current flows throughout the frame "
+            f"on top of that. "
             f"The average comes from {number(figures['awake_ua'])} uA awake (supply_current) and "
             f"{number(figures['standby_ua'])} uA in standby (standby_current), both from vdd alone and "
             f"from the schematic with the extracted core, make check: {run.name}.\n")
